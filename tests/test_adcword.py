@@ -143,3 +143,24 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     write_record(tmp_path / "conversion.txt", [0.25], [6613])
     assert adcword.main([]) == 0
     assert "error_pct = " in capsys.readouterr().out
+
+
+def test_out_of_range_pin_fails():
+    volts = pins(5)
+    volts[0] = -9.0
+    with pytest.raises(MeasurementError):
+        adcword.word_value(volts, 1.2)
+
+
+def test_input_change_must_fall_before_the_first_word(tmp_path):
+    record = tmp_path / "conversion.txt"
+    write_record(record, [0.25, -0.15], [6613, -3937])
+    text = record.read_text().replace("word 1e-4", "word 87e-6")
+    record.write_text(text + "switch 86.7e-6\n")
+    assert adcword.conversion_figures(adcword.read_record(str(record)))["word1"] == 6613
+    record.write_text(text + "switch 87.3e-6\n")
+    with pytest.raises(MeasurementError):
+        adcword.conversion_figures(adcword.read_record(str(record)))
+    record.write_text(text + "switch 86.3e-6\n")
+    with pytest.raises(MeasurementError):
+        adcword.conversion_figures(adcword.read_record(str(record)))

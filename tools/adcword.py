@@ -14,6 +14,8 @@ def logic_level(volts, vdd):
     """0 or 1 from a pin voltage; a level between 30 % and 70 % of vdd is garbled."""
     if not vdd > 0:
         raise MeasurementError(f"supply {vdd} is not positive")
+    if not -0.1 * vdd <= volts <= 1.1 * vdd:
+        raise MeasurementError(f"pin at {volts:.3f} V lies outside the supply range of {vdd} V")
     if volts < 0.3 * vdd:
         return 0
     if volts > 0.7 * vdd:
@@ -88,7 +90,7 @@ def read_record(path):
                 numbers = [float(value) for value in values]
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
-            if key in ("vdd", "vref", "cycles", "start") and len(numbers) == 1:
+            if key in ("vdd", "vref", "cycles", "start", "switch") and len(numbers) == 1:
                 record[key] = numbers[0]
             elif key == "input" and len(numbers) == 1:
                 record["inputs"].append(numbers[0])
@@ -112,6 +114,8 @@ def conversion_figures(record):
         raise MeasurementError("the record names no input")
     if len(words) < len(inputs):
         raise MeasurementError(f"{len(inputs)} inputs but only {len(words)} words came out")
+    if "switch" in record:
+        check_switch(record["switch"], [word[0] for word in words])
     figures = {}
     errors = []
     for index, volts_in in enumerate(inputs):
@@ -124,6 +128,15 @@ def conversion_figures(record):
     if record["decisions"]:
         figures.update(offset_figures(record, cycles, vref, vdd))
     return figures
+
+
+def check_switch(moment, word_times, phase=0.5e-6):
+    """The input must change inside the last phi2 of the conversion that the first word closes."""
+    if not word_times:
+        raise MeasurementError("no word to place the input change against")
+    if not word_times[0] - phase < moment < word_times[0]:
+        raise MeasurementError(
+            f"the input changes at {moment:.4g} s, outside the last phi2 before the first word at {word_times[0]:.4g} s")
 
 
 def offset_figures(record, cycles, vref, vdd):

@@ -1,0 +1,49 @@
+int1_step: first integrator settling to a full-scale step
+.include analog/int1.sp
+.include analog/int2.sp
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* pins through their source impedance
+vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vrefp refp_src 0 0.9
+rrefp refp_src refp 1k
+vrefn refn_src 0 0.3
+rrefn refn_src refn 1k
+
+* full-scale negative input against a +1 dac gives a1 (vin + vref) = 0.24 v
+vinp inp_src 0 0.3
+rinp inp_src inp 1k
+vinn inn_src 0 0.9
+rinn inn_src inn 1k
+
+* reset every phi1 and force the dac through kit cells
+xhi high vddd 0 sg13g2_tiehi
+xlo low vddd 0 sg13g2_tielo
+xbrst rst high vddd 0 sg13g2_buf_2
+xbchop chop low vddd 0 sg13g2_buf_2
+xbforce force high vddd 0 sg13g2_buf_2
+
+xbias ena enb vbp vbpc vbnc vbn vdda 0 bias
+xclk clk en rst chop ena enb p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb vdda 0 clockgen
+xint1 inp inn refp refn v1p v1n vbp vbpc vbnc vbn
++ p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int1
+xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc vbn
++ p1e p1d p1db p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int2
+xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda 0 comparator
+
+.control
+save v(v1p) v(v1n) v(p2e)
+tran 1n 24u 18u 2n
+set wr_singlescale
+set wr_vecnames
+let v1p = v(v1p)
+let v1n = v(v1n)
+let p2e = v(p2e)
+wrdata step.txt v1p v1n p2e
+.endc
+.end

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it: headroom and range at the worst corner, stability with the real loads, the sequencer's behaviour across half edges and sleep, and the CPU time of the longest transistor run. Each finding below was fixed in the plan or in the circuit. A second set of cases (rows 8 to 10) was worked on the plan later and each case was checked against the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The decision latched at the first phi1 edge of a half belongs to the previous half's final state. Counted in the ending half, it drops or misplaces one weighted decision per half (a self-test DC input off by up to 10.6 % of Vref), and after wake-up the comparator sees exactly 0 V.
+     - a row fails at every corner
+     - In cycle 0 of each half the sequencer forces the DAC select to +1 and counts it with weight M + 1. Decisions of cycles 1 to M - 1 follow with weights M + 1 - k, and the decision on v2[M] is discarded.
+     - ``tests/logic/sequencer_tb.sv`` checks each half exactly against the ideal loop across half edges and on the first word after enable; ``conv_selftest`` at +0.25 V then -0.15 V.
+   * - 2
+     - With a1 = 1/3 the first integrator reaches 0.55 V differential at -6 dBFS, beyond the OTA's linear range at the slow corner.
+     - a row fails at slow
+     - a1 is reduced, first to 1/4 and then to 1/5 (row 8). The usable DC input is +-0.48 V and conversion benches stay within +-0.4 V.
+     - ``ota1_loop`` prints the gain at +-0.45 V differential output (``gain_045_db``, ``gain_m045_db``). The model's gain curve and swing histograms come with the model.
+   * - 3
+     - Minimum-length output reset shorts at 1.08 V and -40 C leave both devices near threshold at mid-rail, and the reset residue crosses into the next half.
+     - a row can fail at slow
+     - The output shorts are transmission gates of 0.3 um channel length, sized like the input switches, whose lower threshold keeps Ron under 10 kohm from 0.3 to 0.9 V at slow.
+     - ``int1_step`` resets in every phi1 and prints the residue left at the start of phi2 (``int_reset_uv``) at every corner.
+   * - 4
+     - The first OTA's loop bench loaded the output with Cs2 in phi2, where the second integrator does not sample, so it judged the wrong network.
+     - a row judged on the wrong circuit
+     - ``ota1_loop`` measures the row in the phi2 network without Cs2 and prints the phi1 hold loop (Ci1 only, Cs2 attached) as a second figure.
+     - ``ota1_loop``: ``phase_margin_deg`` and ``hold_phase_margin_deg``.
+   * - 5
+     - A whole-circuit conversion of about 1046 cycles can take 10 to 70 minutes of CPU, past the time allowed for one run.
+     - CI can fail
+     - CPU seconds per cycle are measured on a short ``adc_top`` run, ``conv_full`` allows twice the measured time, decks save only what they measure and no planted fault targets ``conv_full``.
+     - CPU seconds per cycle are recorded in the README.
+   * - 6
+     - A clock generator gated at its drivers keeps toggling its internal load with EN low, and the leakage of long devices at 85 C exceeds the power-down budget.
+     - a row fails at every corner
+     - EN gates CLK in the first gate after the pin, the clock logic sits behind a PMOS header and every block cuts its DC paths with a short-channel device.
+     - ``powerdown`` at every corner at 85 C with CLK running.
+   * - 7
+     - With 40 uA in the first OTA, slewing a full-scale step alone takes 70 to 120 ns, and a weak-inversion pair settles in about 450 ns, over the 400 ns row.
+     - a row fails at slow
+     - The first OTA takes 50 uA (25 uA tail, 12.5 uA per output branch) with its input pair at gm/Id of 10 to 12.
+     - ``int1_step`` at every corner.
+   * - 8
+     - At +0.48 V (0.8 Vref) the second integrator peaks at 0.81 V differential with Ci1 = 4 pF, Cs2 = 0.6 pF and Cd2 = 0.3 pF, far outside the OTA's range, so charge is lost and the result equation fails inside the usable input range.
+     - a result is wrong inside the stated input range
+     - Ci1 = 5 pF, Cs2 = 0.5 pF, Cd2 = 0.2 pF and Ci2 = 1.5 pF (a1 = 1/5, c2 = 1/3, d2 = 2 a1 c2). The ideal loop then peaks at 0.41 V and 0.36 V differential at +-0.48 V.
+     - ``tests/test_coefficients.py`` runs the ideal loop at +-0.48 V against the +-0.45 V range.
+   * - 9
+     - A host that stops CLK and drops EN in mid-conversion would resume the count without a wake-up or a reset, and DRDY would mark a wrong word as valid.
+     - a wrong word is flagged valid
+     - EN low resets the sequencer asynchronously, and the reset is released synchronously to CLK, so every burst starts with the full wake-up.
+     - ``tests/logic/sequencer_tb.sv`` stops CLK and drops EN in the middle of a half and checks the timing and value of the next word.
+   * - 10
+     - With EN low, clock drivers behind the header lose their supply and the complementary phases fall, so the PMOS halves of the straight and crossed input switches conduct together and load the sensor through the sampling nodes.
+     - the sensor is loaded in sleep
+     - The last driver stage of every phase runs from unswitched VDDA with its inputs clamped by EN, so every switch stays off.
+     - ``powerdown`` starts with EN low, so the header's output is discharged, and prints the input and reference currents (``iin_na``, ``iref_na``) next to the supply current.
