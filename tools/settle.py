@@ -58,7 +58,8 @@ def main(arguments):
         print(f"settle: {error}", file=sys.stderr)
         return 1
     worst = max(results, key=lambda result: result[0])
-    residue = max(abs(value_at(times, output, rise)) for rise, _ in windows[1:])
+    # residue read in the non-overlap gap, before phi2 starts to move charge
+    residue = max(abs(value_at(times, output, rise - 2e-9)) for rise, _ in windows[1:])
     print(f"settle_ns = {worst[0] * 1e9:.4g}")
     print(f"step_mv = {abs(worst[1]) * 1e3:.4g}")
     print(f"int_reset_uv = {residue * 1e6:.4g}")
