@@ -19,6 +19,10 @@ xgate_n2 gate_stack en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 * header for the phase logic
 * minimum length for low leakage, width for about 0.1 v of droop on an edge
 xhead vlogic enb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.5 pf on the switched supply
+* without it the droop of an edge moved the threshold of the inverter on the rc ramp,
+* which then chattered at its switching point
+xdecap vlogic vss cap_cmim w=18u l=18u
 
 * phase 1 request, gated by the end of delayed phase 2
 xe1_p1 early1_n request1 vlogic vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -27,9 +31,20 @@ xe1_n1 early1_n request1 e1_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 xe1_n2 e1_stack late2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * early to delayed phase 1
-* rppd and mim track over corners far better than a gate chain
-xr1 early1_n ramp1 vss rppd w=0.5u l=138u b=0
-xc1 ramp1 vss cap_cmim w=10.6u l=10.6u
+* four long-channel stages, 2.4 ns each, nearly flat over corners
+* an rc ramp of 12 ns here made the inverter behind it stop the transient solver at its threshold
+xd11_n d1_1 early1_n vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd11_p d1_1 early1_n vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd11_c vss d1_1 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd12_n d1_2 d1_1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd12_p d1_2 d1_1 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd12_c vss d1_2 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd13_n d1_3 d1_2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd13_p d1_3 d1_2 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd13_c vss d1_3 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd14_n ramp1 d1_3 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd14_p ramp1 d1_3 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd14_c vss ramp1 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl1_n late1 ramp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl1_p late1 ramp1 vlogic vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl1b_n late1_n late1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,8 +59,18 @@ xe2b_n early2_n early2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 xe2b_p early2_n early2 vlogic vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * early to delayed phase 2
-xr2 early2 ramp2 vss rppd w=0.5u l=138u b=0
-xc2 ramp2 vss cap_cmim w=10.6u l=10.6u
+xd21_n d2_1 early2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd21_p d2_1 early2 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd21_c vss d2_1 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd22_n d2_2 d2_1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd22_p d2_2 d2_1 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd22_c vss d2_2 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd23_n d2_3 d2_2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd23_p d2_3 d2_2 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd23_c vss d2_3 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd24_n ramp2 d2_3 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd24_p ramp2 d2_3 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd24_c vss ramp2 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl2_n late2_n ramp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl2_p late2_n ramp2 vlogic vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -117,11 +142,17 @@ cw_request1 request1 vss 2f
 cw_vlogic vlogic vss 2f
 cw_early1_n early1_n vss 2f
 cw_ramp1 ramp1 vss 2f
+cw_d1_1 d1_1 vss 2f
+cw_d1_2 d1_2 vss 2f
+cw_d1_3 d1_3 vss 2f
 cw_late1 late1 vss 2f
 cw_late1_n late1_n vss 2f
 cw_early2 early2 vss 2f
 cw_early2_n early2_n vss 2f
 cw_ramp2 ramp2 vss 2f
+cw_d2_1 d2_1 vss 2f
+cw_d2_2 d2_2 vss 2f
+cw_d2_3 d2_3 vss 2f
 cw_late2_n late2_n vss 2f
 cw_chop_n chop_n vss 2f
 cw_reset_n reset_n vss 2f

@@ -34,15 +34,22 @@ xm11 ngatep nshiftp vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps
 * 1 uA
 xm12 ngatep vbp vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
+* booster sink bias
+* the sinks must not follow cmc, because a low cmc at wake-up would starve the pmos
+* boosters, cut the pmos cascodes and hold the outputs low
+xm29 sinkbias vbp vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* same density as the sinks
+xm30 sinkbias sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
 * pmos booster p
 * 1 uA
-xm13 pshiftp cmc vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xm13 pshiftp sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * weak inversion level shift
 xm14 vddo topp pshiftp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * bias density, 0.15 V on xm8
 xm15 pgatep pshiftp vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * 1 uA
-xm16 pgatep cmc vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xm16 pgatep sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * output branch n
 xm17 foldn cmc vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -57,10 +64,10 @@ xm23 ngaten nshiftn vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps
 xm24 ngaten vbp vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * pmos booster n
-xm25 pshiftn cmc vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xm25 pshiftn sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xm26 vddo topn pshiftn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm27 pgaten pshiftn vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xm28 pgaten cmc vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xm28 pgaten sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 cw_1 vddo vss 2f
 cw_2 tail vss 2f
@@ -76,4 +83,5 @@ cw_11 pshiftp vss 2f
 cw_12 pshiftn vss 2f
 cw_13 pgatep vss 2f
 cw_14 pgaten vss 2f
+cw_15 sinkbias vss 2f
 .ends

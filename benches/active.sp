@@ -27,8 +27,8 @@ xdut inp inn refp refn clk en st rst_n
 
 .control
 save i(vdda) i(vrefp) i(vrefn) v(vdda)
-* looser tolerances keep a long run near 1.4 cpu seconds a cycle
-option reltol=1e-3 vntol=1e-5 abstol=1e-10
+* xspice devices would cut trtol to 1 and triple the time steps, so the analog default is kept
+set xtrtol=7
 tran 10n 46u 0 20n
 meas tran idd avg i(vdda) from=30u to=46u
 meas tran irefp avg i(vrefp) from=30u to=46u

@@ -32,8 +32,8 @@ cload_drdy drdy 0 10f
 save v(vdda) v(drdy) v(xdut.rst) v(xdut.y) v(dout19) v(dout18) v(dout17) v(dout16) v(dout15)
 + v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-* looser tolerances keep a long run near 1.4 cpu seconds a cycle
-option reltol=1e-3 vntol=1e-5 abstol=1e-10
+* xspice devices would cut trtol to 1 and triple the time steps, so the analog default is kept
+set xtrtol=7
 tran 10n 153u 0 20n
 
 meas tran supply find v(vdda) at=1u

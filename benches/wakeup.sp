@@ -28,8 +28,8 @@ cload_drdy drdy 0 10f
 
 .control
 save v(clk) v(en) v(xdut.xbias.ra) v(xdut.xbias.rb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-* looser tolerances keep a long run near 1.4 cpu seconds a cycle
-option reltol=1e-3 vntol=1e-5 abstol=1e-10
+* xspice devices would cut trtol to 1 and triple the time steps, so the analog default is kept
+set xtrtol=7
 tran 10n 40u 0 10n
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,10 @@ module reset_tb;
     int passed = 0;
     int failed = 0;
 
+    int unknown_total = 0;
+
     task automatic finish;
+        $display("unknown_outputs = %0d", unknown_total);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1);
@@ -72,6 +75,7 @@ module reset_tb;
         monitor = 1'b1;
         #(length);
         monitor = 1'b0;
+        unknown_total += unknown;
         check(samples > 0 && unknown == 0,
               $sformatf("%s: %0d of %0d samples unknown", what, unknown, samples));
     endtask

@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level converter was designed, with its cause and the fix that went into the design or the benches.
+
+Converter and integrators
+-------------------------
+
+Second integrator clipping inside the input range
+   With Ci1 = 4 pF, Cs2 = 0.6 pF and Cd2 = 0.3 pF the ideal loop takes the second integrator to 0.81 V differential at +0.48 V input, well past the +-0.45 V that the OTAs handle. The capacitors were rescaled to Ci1 = 5 pF, Cs2 = 0.5 pF, Cd2 = 0.2 pF and Ci2 = 1.5 pF, which keeps d2 = 2 a1 c2 and brings the peaks to 0.41 V and 0.36 V.
+
+First integrator common mode stuck at 0.2 V after wake-up
+   The sinks of the PMOS gain boosters in ``ota1`` were biased from ``cmc``. At wake-up ``cmc`` starts from ground, so the boosters were starved, the PMOS cascodes turned off and the outputs stayed low, which in turn held ``cmc`` low. The sinks now take their bias from a mirror of ``vbp`` inside the OTA, and the common mode settles within two cycles.
+
+Wide single-finger devices
+   Above about 20 um per finger the sg13_lv model lost most of its current (a 60 um finger carried 1/25 of the expected current). Every device is split so that a finger is at most 10 um.
+
+Low OTA gain
+   A plain folded cascode gave 50 to 63 dB, because an sg13_lv NMOS cascode reaches a gm/gds of only 20 to 30. Both cascodes of ``ota1`` are gain-boosted. The first PMOS booster amplifier was too narrow (0.5/4 um) and left 0.41 V across the top current source, so it was widened to 2.4/2 um.
+
+Output common mode off by 46 mV
+   The top current sources of ``ota1`` sat just out of saturation, so ``cmc`` balanced 46 mV below ``vbn``. The ``vbn`` diode in ``bias`` was widened from 0.8 to 1.25 um and the bottom sources of ``ota2`` from 3 to 3.8 um.
+
+Bias and clock generation
+-------------------------
+
+Bias current of 3.5 uA instead of 2 uA
+   Part of the error came from the wide-finger fault above, the rest from moderate inversion and body effect, which raise the voltage across the resistor above n UT ln K. The mirror ratio was set to 20 with a 63 kohm resistor.
+
+Clock generator sleep current of 87.5 nA at the fast corner
+   A separate EN PMOS in every driver leaked about 4.3 nA per um of width at ff, 1.32 V and 85 C. The phase pull-ups now share one stacked EN header and every phase has its own EN pull-down, which gives 25.5 nA.
+
+Non-overlap gap of 4.1 ns at the fast corner
+   The delay RC of 6 ns was too short. It was doubled to about 12 ns, which gives 8.0 ns at fast and 13.6 ns at slow.
+
+Comparator
+----------
+
+Decisions that followed the previous one
+   At +-1 mV the comparator repeated its last decision, because the set-reset latch loaded the regenerating nodes and its Miller coupling depended on the state left from the previous cycle. Small inverters now separate the StrongARM outputs from the latch.
+
+Metastability at exactly 0 V
+   The symmetric latch stayed metastable for all of phase 1 at the slow corner, because the simulator solves a symmetric circuit exactly symmetrically. One drain precharge device is 0.4 % wider. A 2 % difference was tried first and caused wrong decisions at +-0.5 mV at the fast corner.
+
+Comparator current of 59 uA in power-down
+   The operating point left the symmetric latch at mid-rail, where it draws crowbar current. EN now clears the latch, and ``y`` has its own EN gate.
+
+Sequencer and co-simulation
+---------------------------
+
+Time reversal in the Icarus co-simulation
+   With a time precision of 1 ps the co-simulator reported an error whenever ngspice rejected a time step by more than 1 ps after an input event, which voided the run. The sequencer's precision is 100 ps, which is far below any timing that the analog blocks can resolve.
+
+Outputs driven by kit cells for every pin
+   Twenty-one output buffers added 84 devices to every Newton step of a conversion and doubled its CPU time. Only ``rst``, ``chop`` and ``force``, which drive analog blocks, go through kit cells; ``dout`` and ``drdy`` leave the logic straight from the bridges.
+
+Reset test that failed on known outputs
+   Icarus 13 reports ``$isunknown`` of a concatenation as 1 even when every bit is known. The outputs are gathered into one vector before the test.
+
+Simulation
+----------
+
+Transient runs stopped with "timestep too small"
+   Runs of the whole converter stopped near clock edges at random places, and the place moved with the tolerances. Three measures together removed the failures: ``rshunt=1e12`` on every node, ``set xtrtol=7`` (with any XSPICE device ngspice otherwise cuts trtol from 7 to 1, which also tripled the number of time steps), and reltol left at 1e-3 in the long runs. Loosening vntol and abstol made the failures worse and was dropped.
