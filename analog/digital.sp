@@ -29,7 +29,7 @@ aoutputs [rst_d chop_d force_d dout19_d dout18_d dout17_d dout16_d dout15_d dout
 + %vd(dout4 vss) %vd(dout3 vss) %vd(dout2 vss) %vd(dout1 vss) %vd(dout0 vss)
 + %vd(drdy vss)] logic_level
 .model logic_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise=100p t_fall=100p
++ t_rise=1n t_fall=1n
 
 * controls of the analog blocks through kit cells
 * dout and drdy leave the block straight from the bridges, because 84 more

@@ -49,7 +49,7 @@ Sequencer and co-simulation
 ---------------------------
 
 Time reversal in the Icarus co-simulation
-   With a time precision of 1 ps the co-simulator reported an error whenever ngspice rejected a time step by more than 1 ps after an input event, which voided the run. The sequencer's precision is 100 ps, which is far below any timing that the analog blocks can resolve.
+   With a time precision of 1 ps the co-simulator reported an error whenever ngspice rejected a time step by more than 1 ps after an input event, which voided the run. The sequencer's time precision is 1 ns, far below any timing that the analog blocks resolve.
 
 Outputs driven by kit cells for every pin
    Twenty-one output buffers added 84 devices to every Newton step of a conversion and doubled its CPU time. Only ``rst``, ``chop`` and ``force``, which drive analog blocks, go through kit cells; ``dout`` and ``drdy`` leave the logic straight from the bridges.
@@ -61,4 +61,7 @@ Simulation
 ----------
 
 Transient runs stopped with "timestep too small"
-   Runs of the whole converter stopped near clock edges at random places, and the place moved with the tolerances. Three measures together removed the failures: ``rshunt=1e12`` on every node, ``set xtrtol=7`` (with any XSPICE device ngspice otherwise cuts trtol from 7 to 1, which also tripled the number of time steps), and reltol left at 1e-3 in the long runs. Loosening vntol and abstol made the failures worse and was dropped.
+   Whole-converter runs stopped near clock edges every 20 to 100 us, at places that moved with every change of tolerance, with no node named as the cause. The same deck ran cleanly with the co-simulated sequencer replaced by fixed sources, and also with the sequencer's clock taken from a digital source instead of the CLK pin, so the failures came from the event that the pin's crossing of vdd/2 starts in the logic. Most failures sat where the pin crossed the threshold during a long time step. The bench clock now has 5 ns edges built from ten linear segments, which keeps the step across the threshold at 0.5 ns, and the sequencer's time precision is 1 ns. Two further changes helped on the way: the clock generator's delays are inverter stages in place of a 12 ns RC ramp, whose slow crossing of the next inverter's threshold was the other place where runs stopped, and ``rshunt=1e12`` ties every node weakly to ground.
+
+Slow transient runs
+   With any XSPICE device ngspice cuts trtol from 7 to 1, which roughly tripled the number of time steps of a conversion. The conversion decks set ``xtrtol=7`` to keep the analog default. Loosening reltol to 1e-3 made them faster still but let the comparator's set-reset latch settle in the wrong state after large steps, which gave wrong decisions, so reltol stays at 1e-4.
