@@ -51,14 +51,14 @@ The plan was reviewed before design work by working concrete cases through it: h
      - At +0.48 V (0.8 Vref) the second integrator peaks at 0.81 V differential with Ci1 = 4 pF, Cs2 = 0.6 pF and Cd2 = 0.3 pF, far outside the OTA's range, so charge is lost and the result equation fails inside the usable input range.
      - a result is wrong inside the stated input range
      - Ci1 = 5 pF, Cs2 = 0.5 pF, Cd2 = 0.2 pF and Ci2 = 1.5 pF (a1 = 1/5, c2 = 1/3, d2 = 2 a1 c2). The ideal loop then peaks at 0.41 V and 0.36 V differential at +-0.48 V.
-     - ``tests/test_coefficients.py`` runs the ideal loop at +-0.48 V against the +-0.45 V range.
+     - ``tests/test_coefficients.py`` runs the ideal loop at +-0.48 V against the +-0.45 V range, and ``conv_edge`` converts +0.48 V and -0.48 V on transistors at tt (row ``convert_edge``).
    * - 9
      - A host that stops CLK and drops EN in mid-conversion would resume the count without a wake-up or a reset, and DRDY would mark a wrong word as valid.
      - a wrong word is flagged valid
      - EN low resets the sequencer asynchronously, and the reset is released synchronously to CLK, so every burst starts with the full wake-up.
-     - ``tests/logic/sequencer_tb.sv`` stops CLK and drops EN in the middle of a half and checks the timing and value of the next word.
+     - ``tests/logic/sequencer_tb.sv`` stops CLK and drops EN in the middle of either half and checks the timing and value of the next word (row ``logic_bench`` through ``logic_sim``).
    * - 10
      - With EN low, clock drivers behind the header lose their supply and the complementary phases fall, so the PMOS halves of the straight and crossed input switches conduct together and load the sensor through the sampling nodes.
      - the sensor is loaded in sleep
      - The last driver stage of every phase runs from unswitched VDDA with its inputs clamped by EN, so every switch stays off.
-     - ``powerdown`` starts with EN low, so the header's output is discharged, and prints the input and reference currents (``iin_na``, ``iref_na``) next to the supply current.
+     - ``powerdown`` starts with EN low, so the header's output is discharged, and holds the sensor and reference currents in sleep (rows ``sleep_input_current`` and ``sleep_reference_current``); ``clockgen_check`` counts outputs at a wrong level with EN low (row ``clock_sleep_levels``).
