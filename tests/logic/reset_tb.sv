@@ -12,26 +12,13 @@ module reset_tb;
 
     sequencer dut (.*);
 
-    int passed = 0;
-    int failed = 0;
+    `include "checks.svh"
 
     int unknown_total = 0;
 
     task automatic finish;
         $display("unknown_outputs = %0d", unknown_total);
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1);
-        $finish;
-    endtask
-
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
+        report();
     endtask
 
     always #500 clk = ~clk;

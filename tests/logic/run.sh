@@ -6,7 +6,7 @@ status=0
 for bench in tests/logic/*_tb.sv; do
     name=$(basename "$bench" .sv)
     log=build/logic/$name.log
-    if ! iverilog -g2012 -Wall -o "build/logic/$name.vvp" -s "$name" "$bench" logic/sequencer.sv; then
+    if ! iverilog -g2012 -Wall -I tests/logic -o "build/logic/$name.vvp" -s "$name" "$bench" logic/sequencer.sv; then
         echo "$name: compile error"
         status=1
         continue

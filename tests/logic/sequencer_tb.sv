@@ -19,24 +19,7 @@ module sequencer_tb;
 
     sequencer dut (.*);
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic finish;
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1);
-        $finish;
-    endtask
-
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
+    `include "checks.svh"
 
     // ideal half conversion
     real residue;
@@ -283,13 +266,13 @@ module sequencer_tb;
         check(result_a_seen >= 18 && result_b_seen >= 18 && words >= 18,
               $sformatf("%0d RA, %0d RB, %0d words checked", result_a_seen, result_b_seen, words));
         $display("worst word error %.3f of a quantization step", worst_error);
-        finish();
+        report();
     end
 
     initial begin
         #30ms;
         check(1'b0, "timeout");
-        finish();
+        report();
     end
 
 endmodule
