@@ -24,7 +24,7 @@ xm11 vbp na ra vss sg13_lv_nmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=160.68u pd=
 xr1 ra rb vss rppd w=0.5u l=121u b=0
 
 * start-up
-* The kick node is held at vdda in power-down and rises with vdda on a supply ramp. It turns
+* the kick node is held at vdda in power-down and rises with vdda on a supply ramp. It turns
 * on xm13 until the mirrored current in xm12 discharges it, after which the branch is idle.
 xc1 vdda kick cap_cmim w=10u l=10u
 * quarter of xm10

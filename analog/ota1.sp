@@ -1,6 +1,6 @@
 .subckt ota1 inp inn outp outn cmc vbp vbpc vbnc enb vdda vss
 
-* Both cascodes are gain-boosted because an sg13_lv nmos cascode alone gives gm/gds near 20,
+* both cascodes are gain-boosted because an sg13_lv nmos cascode alone gives gm/gds near 20,
 * which caps a plain folded cascode near 50 dB. vbpc and vbnc are not used here.
 
 * power-down header
@@ -24,7 +24,7 @@ xm7 outp pgatep topp vdda sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=4.76p ps=28
 xm8 topp vbp vddo vdda sg13_lv_pmos w=30u l=2u ng=3 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 
 * nmos booster p
-* The fold node settles at the gate-source difference of xm11 and xm10, near 0.2 V.
+* the fold node settles at the gate-source difference of xm11 and xm10, near 0.2 V.
 * 1 uA
 xm9 nshiftp vbp vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * weak inversion level shift

@@ -64,7 +64,7 @@ meas tran t_drdy when v(drdy)=$&half rise=1
 let first_word_cycles = floor((t_drdy - t_en) / 1e-6)
 
 * rising edges after enable
-* A sequencer.vvp that d_cosim can't find only gives a warning and leaves
+* a sequencer.vvp that d_cosim can't find only gives a warning and leaves
 * every output still, so the edges are counted.
 let last = length(time) - 1
 let enabled = time[1,last] gt t_en

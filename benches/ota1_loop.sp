@@ -1,6 +1,6 @@
 ota1 loop gain in the integrating network
 
-* Each copy has its own bias and ota1. The loop is broken at both ota outputs with Middlebrook's
+* each copy has its own bias and ota1. The loop is broken at both ota outputs with Middlebrook's
 * voltage and current injection, because the ota output and the capacitive network are both
 * high impedance and a single injection there would misread the low-frequency gain.
 * Copies: a integrating (phi2), b hold (phi1, next stage attached), c and d integrating with
@@ -42,7 +42,7 @@ cw_3 inp 0 10f
 cw_4 inn 0 10f
 cw_5 cmc 0 10f
 
-* The integrator has no dc path, so bench servos set the operating point through 1 kohm and
+* the integrator has no dc path, so bench servos set the operating point through 1 kohm and
 * 1 TH, which open both servo loops in the ac analysis. The common-mode servo drives cmc to
 * hold 0.6 V, the differential one moves the inputs to hold the output at the target.
 bcm cm_drive 0 v=max(0,min(0.8,v(vbn)+100*((v(outp)+v(outn))/2-0.6)))
