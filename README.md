@@ -60,7 +60,7 @@ Every figure below comes from the schematic with estimated wire loads, as no blo
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
 | analog supply current powered down, 85 C, clock running | at most 0.5 uA | 0.017 | 0.004 | 0.085 | `powerdown` |
 | active power at 1.2 V and 27 C | at most 0.3 mW | 0.092 | 0.081 | 0.104 | `active` |
-| full 2 x 512 conversion of +0.25 V | within +-0.5 % of Vref | FULL_ERROR | | | `conv_full` |
+| full 2 x 512 conversion of +0.25 V | within +-0.5 % of Vref | -0.0066 | | | `conv_full` |
 | self-test conversions of +0.25 V and -0.15 V, larger error | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
 | self-test conversions of +0.48 V and -0.48 V, larger error | within +-3 % of Vref | -0.97 | | | `conv_edge` |
 | first-integrator step for full-scale input, a1 (Vin + Vref) | 235.2 to 244.8 mV | 240.4 | 240.4 | 240.4 | `int1_step` |
@@ -99,4 +99,4 @@ The test command that CI calls (unit tests of the measurement code, the logic te
 
     make test
 
-CPU_NOTE
+A transistor-level conversion costs about 3.8 CPU seconds per 1 MHz cycle, measured on `conv_full` (3,950 s for 1,048 cycles) and `conv_selftest` (592 s for 153 cycles) while six to eight other single-threaded simulations ran on the same machine. `conv_full` is therefore allowed 132 minutes, twice the 66 minutes that it took, and it sets the length of the whole CI run.
