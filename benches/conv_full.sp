@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * clock edges of 5 ns in ten segments, so that every step across the logic threshold is short
-* a plain 5 ns ramp let the event-driven logic stop the solver where the pin crosses vdd/2
+* a single 5 ns ramp stopped the transient solver where the pin crossed the input thresholds
 vclk clk_src 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5} 
 + 3n {vdd*0.4} 3.5n {vdd*0.3} 4n {vdd*0.2} 4.5n {vdd*0.1} 5n {0} 500n {0} 500.5n {vdd*0.1} 
 + 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7} 

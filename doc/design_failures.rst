@@ -61,7 +61,7 @@ Simulation
 ----------
 
 Transient runs stopped with "timestep too small"
-   Whole-converter runs stopped near clock edges every 20 to 100 us, at places that moved with every change of tolerance, with no node named as the cause. The same deck ran cleanly with the co-simulated sequencer replaced by fixed sources, and also with the sequencer's clock taken from a digital source instead of the CLK pin, so the failures came from the event that the pin's crossing of vdd/2 starts in the logic. Most failures sat where the pin crossed the threshold during a long time step. The bench clock now has 5 ns edges built from ten linear segments, which keeps the step across the threshold at 0.5 ns, and the sequencer's time precision is 1 ns. Two further changes helped on the way: the clock generator's delays are inverter stages in place of a 12 ns RC ramp, whose slow crossing of the next inverter's threshold was the other place where runs stopped, and ``rshunt=1e12`` ties every node weakly to ground.
+   Whole-converter runs stopped near clock edges every 20 to 100 us, at places that moved with every change of tolerance, with no node named as the cause. The same deck ran cleanly with the co-simulated sequencer replaced by fixed sources, and also with the sequencer's clock taken from a digital source instead of the CLK pin, so the failures came from the event that the pin's crossing of vdd/2 starts in the logic. Most failures sat where the pin crossed the threshold during a long time step. The bench clock now has 5 ns edges built from ten linear segments, which keeps the step across the threshold at 0.5 ns, and the sequencer's time precision is 1 ns. The first CI run on a clean clone then stopped ``int1_step`` at the slow corner in the same way, with "trouble with node clk", in a bench without event-driven logic, so the clock gate's input threshold takes part too, and ``int1_step`` got the segmented clock as well. Two further changes helped on the way: the clock generator's delays are inverter stages in place of a 12 ns RC ramp, whose slow crossing of the next inverter's threshold was the other place where runs stopped, and ``rshunt=1e12`` ties every node weakly to ground.
 
 Slow transient runs
    With any XSPICE device ngspice cuts trtol from 7 to 1, which roughly tripled the number of time steps of a conversion. The conversion decks set ``xtrtol=7`` to keep the analog default. Loosening reltol to 1e-3 made them faster still but let the comparator's set-reset latch settle in the wrong state after large steps, which gave wrong decisions, so reltol stays at 1e-4.

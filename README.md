@@ -55,7 +55,7 @@ Every figure below comes from the schematic with estimated wire loads, as no blo
 | first OTA DC gain in its integrating load | at least 60 dB | 76.6 | 73.6 | 75.4 | `ota1_loop` |
 | first OTA phase margin, phi2 network | at least 55 deg | 87.3 | 86.4 | 87.3 | `ota1_loop` |
 | second OTA phase margin | at least 55 deg | 89.5 | 89.5 | 89.5 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step | at most 400 ns | 170 | 251 | 132 | `int1_step` |
+| first integrator settling to 0.1 % of a 240 mV step | at most 400 ns | 170 | 251 | 131 | `int1_step` |
 | wake-up, bias within 2 % and both common modes within 20 mV | at most 20 us | 1.78 | 7.78 | 3.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
 | analog supply current powered down, 85 C, clock running | at most 0.5 uA | 0.017 | 0.004 | 0.085 | `powerdown` |
