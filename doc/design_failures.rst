@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first transistor-level converter was designed, with its cause and the fix that went into the design or the benches.
+Each entry is a failure met while the first transistor-level converter was designed, with its cause and the fix that went into the design or the benches. Every figure here comes from ngspice runs of the schematic with estimated wire loads, through ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` on the block's own bench (``ota1_loop``, ``bias_start``, ``clockgen_check``, ``comparator_check``, ``wakeup``, ``conv_selftest``, ``conv_full``, ``int1_step``), or from scratch copies of those decks with one element changed, as each entry says.
 
 Converter and integrators
 -------------------------

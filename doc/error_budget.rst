@@ -46,6 +46,6 @@ Finite gain, settling and swing
 
 ``ota1_loop`` gives at least 73.6 dB of DC gain in the integrating network at every corner (schematic, ``signoff sim signoff/halfcyclechopadc.toml ota1_loop``). The ideal loop tolerates gains down to about 50 dB with no visible loss, so gain leakage of the integrators is not a limit. The gain falls to 54.8 dB at +-0.45 V differential output at the fast corner. With a1 = 1/5 the first integrator reaches 0.33 V differential for a -6 dBFS tone and 0.41 V at the edge of the usable DC input, so the drop is only met near the range limit. Its effect on distortion must be checked with the model, which will take the measured gain against output.
 
-``int1_step`` settles the first integrator to 0.1 % of a full-scale step (240 mV) in 170 ns at tt, 251 ns at slow and 131 ns at fast, against 400 ns, so incomplete settling leaves a linear gain error far below the budget.
+``int1_step`` (schematic, ``signoff sim``) settles the first integrator to 0.1 % of a full-scale step (240 mV) in 170 ns at tt, 251 ns at slow and 131 ns at fast, against 400 ns, so incomplete settling leaves a linear gain error far below the budget.
 
 The first integrator peaks at 0.41 V differential and the second at 0.36 V at +-0.48 V input in the ideal loop, inside the +-0.45 V range of both OTAs (``tests/test_coefficients.py``).
