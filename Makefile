@@ -17,7 +17,7 @@ test-units:
 test-logic: logic
 	tests/logic/run.sh
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -27,3 +27,22 @@ test: test-units test-logic signoff
 
 conversion: logic
 	signoff sim signoff/halfcyclechopadc.toml conv_selftest --corner tt
+
+.PHONY: crossings
+crossings: logic layout
+	signoff sim crossings/crossings.toml bias_start ota1_loop ota2_loop clockgen_check comparator_check \
+		int1_step digital_check powerdown -j 2 --out build/crossings
+
+.PHONY: layout layout-png
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/ota1.py build/layout/ota1.gds
+	$(PYTHON_EXE) layout/int1_sc.py build/layout/int1_sc.gds
+
+layout-png: layout
+	$(PYTHON_EXE) tools/render_layout.py build/layout/int1_sc.gds build/layout/ota1.gds doc/int1_layout.png
+
+.PHONY: window
+window: logic
+	$(PYTHON) tools/window.py benches/conv_selftest.sp build/window --cores 2

@@ -62,14 +62,4 @@ xsnc rbn p2d cmc vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * cmc starts from ground after power-down
 xpd cmc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire estimates
-cw_tp tp vss 2f
-cw_tn tn vss 2f
-cw_bp bp vss 2f
-cw_bn bn vss 2f
-cw_rtp rtp vss 2f
-cw_rtn rtn vss 2f
-cw_rbp rbp vss 2f
-cw_rbn rbn vss 2f
 .ends int1_sc

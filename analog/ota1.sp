@@ -68,20 +68,4 @@ xm25 pshiftn sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p 
 xm26 vddo topn pshiftn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm27 pgaten pshiftn vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xm28 pgaten sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-
-cw_1 vddo vss 2f
-cw_2 tail vss 2f
-cw_3 foldp vss 2f
-cw_4 foldn vss 2f
-cw_5 topp vss 2f
-cw_6 topn vss 2f
-cw_7 nshiftp vss 2f
-cw_8 nshiftn vss 2f
-cw_9 ngatep vss 2f
-cw_10 ngaten vss 2f
-cw_11 pshiftp vss 2f
-cw_12 pshiftn vss 2f
-cw_13 pgatep vss 2f
-cw_14 pgaten vss 2f
-cw_15 sinkbias vss 2f
 .ends

@@ -34,7 +34,7 @@ xdut inp inn refp refn clk en st rst_n
 cload_drdy drdy 0 10f
 
 .control
-save v(vdda) v(drdy) v(dout19) v(dout18) v(dout17) v(dout16) v(dout15)
+save v(vdda) v(drdy) v(xdut.rst) v(xdut.y) v(dout19) v(dout18) v(dout17) v(dout16) v(dout15)
 + v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 * xspice devices would cut trtol to 1 and triple the time steps, so the analog default is kept
@@ -47,6 +47,20 @@ echo "vdd $&supply" > conversion.txt
 echo "vref 0.6" >> conversion.txt
 echo "cycles 512" >> conversion.txt
 echo "input 0.25" >> conversion.txt
+
+* decisions, read mid phi2
+let trst = -1
+meas tran trst when v(xdut.rst)=$&level fall=1
+let start = trst - 1u
+echo "start 0" >> conversion.txt
+let k = 1
+while k < 1024
+  let moment = start + k * 1u + 0.7u
+  let decision = -9
+  meas tran decision find v(xdut.y) at=$&moment
+  echo "decision $&k $&decision" >> conversion.txt
+  let k = k + 1
+end
 
 * words, read 200 ns after each drdy edge
 foreach edge 1

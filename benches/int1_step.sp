@@ -13,7 +13,8 @@ vclk clk_src 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.
 + 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7} 
 + 504n {vdd*0.8} 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0
 rclk clk_src clk 1k
-ven en_src 0 {vdd}
+* starts powered down, so the operating point is the sleep state and every latch is defined
+ven en_src 0 pwl(0 0 2.2u 0 2.205u {vdd})
 ren en_src en 1k
 vrefp refp_src 0 0.9
 rrefp refp_src refp 1k
@@ -40,6 +41,11 @@ xint1 inp inn refp refn v1p v1n vbp vbpc vbnc vbn
 xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc vbn
 + p1e p1d p1db p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int2
 xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda 0 comparator
+
+* in sleep the nodes behind the power-down headers are held only by leakage, and at ss and
+* 1.2 V the operating point found none for them. 100 Gohm to ground on every node fixes them
+* and moves no figure of this bench.
+.option rshunt=1e11
 
 .control
 save v(v1p) v(v1n) v(p2e)

@@ -1,23 +1,38 @@
-ota1 loop gain in the integrating network
+ota1 loop gain in the first integrator's own network
 
-* each copy has its own bias and ota1. The loop is broken at both ota outputs with Middlebrook's
-* voltage and current injection, because the ota output and the capacitive network are both
-* high impedance and a single injection there would misread the low-frequency gain.
-* Copies: a integrating (phi2), b hold (phi1, next stage attached), c and d integrating with
-* the output held at +0.45 V and -0.45 V differential.
+* each copy has its own bias, ota1 and int1_sc, with the switches held by kit tie cells. The loop
+* is broken at both ota outputs with Middlebrook's voltage and current injection, because the
+* ota output and the capacitive network are both high impedance and a single injection there
+* would misread the low-frequency gain.
+* Copies: a integrating (phi2), b hold (phi1, int2_sc sampling), c and d integrating with the
+* output held at +0.45 V and -0.45 V differential.
 
-* supplies and controls
 vsup vdda 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 1k
 venb enb_source 0 0
 renb enb_source enb 1k
-vref ref_source 0 0.3
-rref ref_source ref 1k
 
-.subckt copy en enb ref vdda target=0 cs=1p cr=0.1p cnext=0
+* static switch levels
+xhigh high vdda 0 sg13g2_tiehi
+xlow low vdda 0 sg13g2_tielo
+
+.subckt copy en enb vdda netp netn p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb
++ dp dpb dn dnb target=0
 xbias en enb vbp vbpc vbnc vbn vdda 0 bias
-xota inp inn outp outn cmc vbp vbpc vbnc enb vdda 0 ota1
+xota ota_inp ota_inn outp outn cmc vbp vbpc vbnc enb vdda 0 ota1
+xsc inp inn refp refn netp netn ota_inp ota_inn cmc vbn
++ p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int1_sc
+
+* pins of this copy
+vrefp refp_source 0 0.9
+rrefp refp_source refp 1k
+vrefn refn_source 0 0.3
+rrefn refn_source refn 1k
+vinp inp_source 0 0.6
+rinp inp_source inp 1k
+vinn inn_source 0 0.6
+rinn inn_source inn 1k
 
 * loop break
 vinjp netp outp dc 0 ac 0
@@ -25,22 +40,12 @@ vinjn netn outn dc 0 ac 0
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
-* integrator network
-ci1 netp inn 5p
-ci2 netn inp 5p
-cs1 inp ref {cs}
-cs2 inn ref {cs}
-cc1 netp cmc 0.25p
-cc2 netn cmc 0.25p
-cr1 netp cmc {cr}
-cr2 netn cmc {cr}
-cn1 netp ref {cnext}
-cn2 netn ref {cnext}
-cw_1 outp 0 10f
-cw_2 outn 0 10f
-cw_3 inp 0 10f
-cw_4 inn 0 10f
-cw_5 cmc 0 10f
+* wire estimates between ota and network
+cw_ota_inp ota_inp 0 10f
+cw_ota_inn ota_inn 0 10f
+cw_outp outp 0 10f
+cw_outn outn 0 10f
+cw_cmc cmc 0 10f
 
 * the integrator has no dc path, so bench servos set the operating point through 1 kohm and
 * 1 TH, which open both servo loops in the ac analysis. The common-mode servo drives cmc to
@@ -53,22 +58,48 @@ bip ip_drive 0 v=0.3-v(dm_drive)/2
 bin in_drive 0 v=0.3+v(dm_drive)/2
 rip ip_drive ip_r 1k
 rin in_drive in_r 1k
-lip ip_r inp 1e12
-lin in_r inn 1e12
+lip ip_r ota_inp 1e12
+lin in_r ota_inn 1e12
 .ends
 
-xa en enb ref vdda copy
-xb en enb ref vdda copy cs=1f cr=1f cnext=0.5p
-xc en enb ref vdda copy target=0.45
-xd en enb ref vdda copy target=-0.45
+* phi2 with the dac at +1: p2 high, p1 low, no reset, dp high
+xa en enb vdda neta_p neta_n low low high low high low high high high low low high
++ high low low high copy
+xc en enb vdda netc_p netc_n low low high low high low high high high low low high
++ high low low high copy target=0.45
+xd en enb vdda netd_p netd_n low low high low high low high high high low low high
++ high low low high copy target=-0.45
+
+* phi1, straight input, dac idle: p1 high, p2 low
+xb en enb vdda netb_p netb_n high high low high low low high low low high low high
++ low high low high copy
+
+* second integrator sampling network on copy b in phi1
+* its ota side sits behind open switches and gets its operating point from the bench
+xnext netb_p netb_n next_refp next_refn next_outp next_outn next_inp next_inn next_cmc next_vbn
++ high high low low low high low high low high low high enb vdda 0 int2_sc
+vnext_refp next_refp_source 0 0.9
+rnext_refp next_refp_source next_refp 1k
+vnext_refn next_refn_source 0 0.3
+rnext_refn next_refn_source next_refn 1k
+vnext_out next_out_source 0 0.6
+rnext_outp next_out_source next_outp 100k
+rnext_outn next_out_source next_outn 100k
+vnext_in next_in_source 0 0.3
+rnext_inp next_in_source next_inp 100k
+rnext_inn next_in_source next_inn 100k
+rnext_cmc next_in_source next_cmc 100k
+rnext_vbn next_in_source next_vbn 100k
+cw_next_p netb_p 0 10f
+cw_next_n netb_n 0 10f
 
 .nodeset v(xa.vbp)=0.7 v(xb.vbp)=0.7 v(xc.vbp)=0.7 v(xd.vbp)=0.7
 .nodeset v(xa.xbias.kick)=0 v(xb.xbias.kick)=0 v(xc.xbias.kick)=0 v(xd.xbias.kick)=0
 
-.save v(xa.outp) v(xa.outn) v(xa.netp) v(xa.netn) v(xa.inp) v(xa.inn)
-.save v(xb.outp) v(xb.outn) v(xb.netp) v(xb.netn)
-.save v(xc.outp) v(xc.outn) v(xc.inp) v(xc.inn)
-.save v(xd.outp) v(xd.outn) v(xd.inp) v(xd.inn)
+.save v(xa.outp) v(xa.outn) v(neta_p) v(neta_n) v(xa.ota_inp) v(xa.ota_inn)
+.save v(xb.outp) v(xb.outn) v(netb_p) v(netb_n)
+.save v(xc.outp) v(xc.outn) v(xc.ota_inp) v(xc.ota_inn)
+.save v(xd.outp) v(xd.outn) v(xd.ota_inp) v(xd.ota_inn)
 .save i(v.xa.vinjp) i(v.xa.vinjn) i(v.xb.vinjp) i(v.xb.vinjn)
 
 .control
@@ -95,11 +126,11 @@ alter @v.xd.vinjp[acmag]=0.5
 alter @v.xd.vinjn[acmag]=0.5
 alter @v.xd.vinjn[acphase]=180
 ac dec 20 10 1g
-let tv_a = -(v(xa.outp)-v(xa.outn))/(v(xa.netp)-v(xa.netn))
-let tv_b = -(v(xb.outp)-v(xb.outn))/(v(xb.netp)-v(xb.netn))
-let open_a = (v(xa.outp)-v(xa.outn))/(v(xa.inp)-v(xa.inn))
-let open_c = (v(xc.outp)-v(xc.outn))/(v(xc.inp)-v(xc.inn))
-let open_d = (v(xd.outp)-v(xd.outn))/(v(xd.inp)-v(xd.inn))
+let tv_a = -(v(xa.outp)-v(xa.outn))/(v(neta_p)-v(neta_n))
+let tv_b = -(v(xb.outp)-v(xb.outn))/(v(netb_p)-v(netb_n))
+let open_a = (v(xa.outp)-v(xa.outn))/(v(xa.ota_inp)-v(xa.ota_inn))
+let open_c = (v(xc.outp)-v(xc.outn))/(v(xc.ota_inp)-v(xc.ota_inn))
+let open_d = (v(xd.outp)-v(xd.outn))/(v(xd.ota_inp)-v(xd.ota_inn))
 let dc_gain_db = db(open_a[0])
 let gain_045_db = db(open_c[0])
 let gain_m045_db = db(open_d[0])
@@ -153,7 +184,7 @@ alter @v.xa.vinjp[acmag]=1
 alter @v.xa.vinjn[acmag]=1
 alter @v.xa.vinjn[acphase]=0
 ac dec 20 10 1g
-let tv_cm = -(v(xa.outp)+v(xa.outn))/(v(xa.netp)+v(xa.netn))
+let tv_cm = -(v(xa.outp)+v(xa.outn))/(v(neta_p)+v(neta_n))
 
 * common-mode current injection
 alter @v.xa.vinjp[acmag]=0

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first transistor-level converter was designed, with its cause and the fix that went into the design or the benches. Every figure here comes from ngspice runs of the schematic with estimated wire loads, through ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` on the block's own bench (``ota1_loop``, ``bias_start``, ``clockgen_check``, ``comparator_check``, ``wakeup``, ``conv_selftest``, ``conv_full``, ``int1_step``), or from scratch copies of those decks with one element changed, as each entry says.
+Each entry is a failure met while the converter was designed, drawn or simulated, with its cause and the fix that went into the design or the benches. Every figure here comes from ngspice runs of the schematic with estimated wire loads, through ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` on the block's own bench (``ota1_loop``, ``bias_start``, ``clockgen_check``, ``comparator_check``, ``wakeup``, ``conv_selftest``, ``conv_full``, ``int1_step``), or from scratch copies of those decks with one element changed, as each entry says.
 
 Converter and integrators
 -------------------------
@@ -65,3 +65,41 @@ Transient runs stopped with "timestep too small"
 
 Slow transient runs
    With any XSPICE device ngspice cuts trtol from 7 to 1, which roughly tripled the number of time steps of a conversion. The conversion decks set ``xtrtol=7`` to keep the analog default. Loosening reltol to 1e-3 made them faster still but let the comparator's set-reset latch settle in the wrong state after large steps, which gave wrong decisions, so reltol stays at 1e-4.
+
+Layout of the first integrator
+------------------------------
+
+Every entry below comes from ``signoff run signoff/ota1.toml`` or ``signoff run signoff/int1_sc.toml`` on the drawn cells, or from the benches named, with the first integrator extracted.
+
+Buried-layer slivers beside the well taps
+   The kit's DRC deck derives nBuLay 1 um inside every NWell, and an ntap1 near a well edge left slivers under 1 um (NBL.a, 12 places). Every ntap1 now sits at least 1.24 um inside its well.
+
+NMOS too far from a substrate tie
+   NMOS near the middle of the 65 um row of ``ota1`` were more than 20 um from a tie (LU.b). A row of ptap1 every 12 um runs below the NMOS channel.
+
+Via pads of a dummy 0.16 um apart
+   A dummy of the input pair with gate and source on one track left two via pads too close (M1.b). A Metal1 bridge joins them.
+
+Small Metal4 islands in the plate via stacks
+   The Metal4 pieces in the via stacks down from the capacitor plates were under the minimum area (M4.d). Each stack carries a 0.5 um Metal4 square.
+
+Reset residue of 1.2 mV after drawing
+   Port labels placed beyond the ends of the ``pr`` and ``p2d`` tracks lengthened those tracks on one side only, which coupled 4.17 fF from ``pr`` to ``ota_inn`` against 0.80 fF to ``ota_inp``. ``int1_step`` at tt then read 1182 uV of reset residue, against 0.005 uV on the schematic. Labels now sit on existing wire and ``outp`` and ``outn`` share one track, which brought the residue to 49.8 uV.
+
+Charge-injection imbalance of the drawn network
+   With the extracted ``int1_sc`` the ``int1_injection`` bench read a systematic 0.100 mV at every seed (0.0003 mV on the schematic), and one of 12 seeds crossed the row's 0.15 mV. ``p1d`` coupled 46 aF to ``tn`` but 24 aF to ``tp``, and REFN 0.48 fF to ``tn`` against 0.29 fF to ``tp``. The clock and reference lines were rerouted so that each couples to both halves within 8 aF, and the output reset devices got gate contacts at both ends. This brought the reset residue from 49.8 to 4.0 uV at tt, but the injection figure stayed at 0.102 mV nominal and 0.157 mV at seed 2. With every capacitor on ``tp``, ``tn``, ``bp`` and ``bn`` removed from the extraction it falls to 0.022 mV, while no single group of couplings moves it, so the 18 fF of parasitic on the floating bottom plates is the suspect. The row stands in ``signoff/pending``.
+
+Benches and simulation
+----------------------
+
+No operating point for ``int1_step`` at two corner crossings
+   At ss with either passive corner (1.2 V, 27 C) and at ff, 1.32 V, -40 C with the extracted first integrator, every operating-point method failed and left the nodes at nan, with EN high or low at the start. The nodes behind the power-down headers are held only by leakage in sleep. The bench sets ``.option rshunt=1e11``, which gives 100 Gohm from every node to ground, and then runs at every crossing (``doc/corner_crossings.rst``).
+
+Converter runs that stop with single-ramp clock edges or long steps
+   A 45-cycle window of ``conv_selftest`` stops with "timestep too small" with single 5 ns clock edges at a 20 ns largest step (37.5 us) and with ten-segment edges at 100 ns (38.0 us). Single ramps also stopped ``conv_full`` at tt, ``conv_selftest`` at fast and ``wakeup`` at slow. The stops fall where the pin crosses the clock gate's threshold, or on the first corner of a falling edge after a run of largest steps. A 2 ns d_cosim delay, a 1 ps sequencer precision, up to 200 fF on CLK and a higher transient iteration limit were tried and did not remove them (``doc/transient_window.rst``). The cause is still open, so every bench keeps the ten-segment edges and a 20 ns largest step.
+
+Cheaper clock delay chains that overlapped the phases
+   Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS with gaps of 7.6, 10.3 and 6.2 ns at tt, slow and fast, but p1d and p2d both rose to about 0.75 V at wake-up at slow, because the phase drivers are powered while the delay nodes still charge. A version with one MIM a chain gave a 3.8 ns gap at fast. Both were withdrawn, and the conversion cost stays at 3.36 CPU-seconds per cycle.
+
+Comparator run stopped near its threshold
+   In a slow-ramp check of the comparator offset outside the project's benches, seed 6 stopped with "timestep too small" at node ``xcmp.tail`` on a p1e edge, 0.87 mV from the threshold. The ``comparator_offset`` bench finds the offset by bisection of 18 decisions and stopped on none of its 12 seeds.

@@ -62,3 +62,28 @@ The plan was reviewed before design work by working concrete cases through it: h
      - the sensor is loaded in sleep
      - The last driver stage of every phase runs from unswitched VDDA with its inputs clamped by EN, so every switch stays off.
      - ``powerdown`` starts with EN low, so the header's output is discharged, and holds the sensor and reference currents in sleep (rows ``sleep_input_current`` and ``sleep_reference_current``); ``clockgen_check`` counts outputs at a wrong level with EN low (row ``clock_sleep_levels``).
+   * - 11
+     - A 45-cycle conversion window stops with "timestep too small" when the largest time step goes from 20 to 100 ns, or when each clock edge is drawn as one 5 ns ramp, so the conversion converges only at one step size.
+     - CI can fail once mismatch, extraction or a corner moves the steps
+     - Not fixed. A 2 ns d_cosim delay, a 1 ps sequencer precision, more CLK capacitance and a higher iteration limit each failed to remove the stops, whose cause is open. Every bench keeps ten-segment edges and a 20 ns largest step, and the case stands in ``signoff/pending``.
+     - ``make window`` runs the window at 20, 50 and 100 ns largest step and with single-ramp edges (doc/transient_window.rst).
+   * - 12
+     - ``conv_full`` cost 3.0 CPU-seconds per 1 MHz cycle (526 accepted and 168 rejected time points and 2,400 Newton iterations a cycle, 89 % in device evaluation), which set CI at 55 minutes on 8 cores.
+     - CI can exceed its time on a 2-core machine
+     - Not fixed. Cheaper delay chains in ``clockgen`` overlapped the phases at wake-up, and single-ramp edges cut the accepted points by 11 % only and stop the run. The cost stands in ``signoff/pending`` at 3.36 CPU-seconds per cycle.
+     - CPU-seconds, time points and iterations per cycle are in the README and ``doc/transient_window.rst``; ``.ci/run`` prints the CPU time of its test processes.
+   * - 13
+     - ``ota1_loop`` loaded ota1 with ideal capacitors, so switch resistance and the drawn network never entered the phase margin.
+     - a row judged on the wrong circuit
+     - Each copy in ``ota1_loop`` is ota1 with ``int1_sc`` itself, its switches held by kit tie cells in phi2 for the row and in phi1, with the second integrator's sampling network attached, for the hold figure. Once drawn, both come from the extracted layout.
+     - ``ota1_loop``: ``phase_margin_deg`` (row ``ota1_pm``) and ``hold_phase_margin_deg``.
+   * - 14
+     - ``int1_step`` started with EN high, so its operating point came from the transient fallback, which can leave the comparator's latch metastable.
+     - a run can start from a false state
+     - The bench starts powered down and raises EN at 2.2 us, as at wake-up, so the operating point is the defined sleep state.
+     - ``int1_step`` at every corner.
+   * - 15
+     - The schematic is symmetric, so its raw half offset is 0 and CHSL was never seen cancelling an offset, and at 32 cycles one count is 0.6 mV, too coarse to show it.
+     - the technique is not shown
+     - ``conv_full`` records every decision of its conversion, and a row runs it at one fixed mismatch seed. The record gives the raw offset of one half and the chopped word's distance from the ideal loop's word for the same input and offset. Short mismatch benches give the OTA, comparator and charge-injection offsets at 12 seeds.
+     - Rows ``chop_residue`` (two seeds, ``conv_full``), ``ota1_offset``, ``comparator_offset`` and ``int1_injection`` (12 seeds each).

@@ -164,3 +164,43 @@ def test_input_change_must_fall_before_the_first_word(tmp_path):
     record.write_text(text + "switch 86.3e-6\n")
     with pytest.raises(MeasurementError):
         adcword.conversion_figures(adcword.read_record(str(record)))
+
+
+def test_ideal_word_known_answer_and_offset_cancellation():
+    # 0.25 V at M = 512 gives 109,012 in the ideal loop, and a 2 mV offset moves it by 2 counts at most
+    assert adcword.ideal_word(0.25, 0.0, 512, 0.6) == 109012
+    assert abs(adcword.ideal_word(0.25, 0.002, 512, 0.6) - 109012) <= 2
+    assert abs(adcword.ideal_word(0.25, -0.002, 512, 0.6) - 109012) <= 2
+    assert adcword.ideal_word(-0.25, 0.0, 512, 0.6) == -109012
+
+
+def full_record(tmp_path, word_of_halves, offset=0.002, cycles=512):
+    u = 0.25 / 0.6
+    half_a = ideal_decisions(u + offset / 0.6, cycles)
+    half_b = ideal_decisions(-u + offset / 0.6, cycles)
+    result_a = adcword.half_result(half_a, cycles)
+    result_b = adcword.half_result(half_b, cycles)
+    decisions = {10 + k: y for k, y in enumerate(half_a + half_b)}
+    record = tmp_path / "conversion.txt"
+    write_record(record, [0.25], [word_of_halves(result_a, result_b)], decisions, start=10, cycles=cycles)
+    return adcword.conversion_figures(adcword.read_record(str(record)))
+
+
+def test_chopped_word_against_ideal_loop(tmp_path):
+    # the offset read from the decisions carries the halves' own quantization, a few counts of word
+    figures = full_record(tmp_path, lambda a, b: a - b)
+    assert abs(figures["chop_distance_counts"]) <= 4
+    assert figures["offset_half_uv"] == pytest.approx(2000, abs=10)
+    assert figures["offset_word_counts"] == pytest.approx(2000 / (1e6 * 0.6 / (512 * 511)), rel=0.01)
+    figures = full_record(tmp_path, lambda a, b: a - b, offset=-0.002)
+    assert figures["offset_half_uv"] == pytest.approx(-2000, abs=10)
+    assert abs(figures["chop_distance_counts"]) <= 4
+
+
+def test_halves_added_are_far_from_the_ideal_word(tmp_path):
+    figures = full_record(tmp_path, lambda a, b: a + b)
+    assert abs(figures["chop_distance_counts"]) > 100000
+    figures = full_record(tmp_path, lambda a, b: a - b + 40)
+    assert 36 <= figures["chop_distance_counts"] <= 44
+    figures = full_record(tmp_path, lambda a, b: a - b - 40)
+    assert -44 <= figures["chop_distance_counts"] <= -36

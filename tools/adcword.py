@@ -3,6 +3,8 @@
 import os
 import sys
 
+from ideal_loop import run_half
+
 WORD_BITS = 20
 
 
@@ -73,6 +75,13 @@ def half_result(decisions, cycles):
 def raw_offset(result_a, result_b, cycles, vref):
     """Input-referred offset of one half: straight and crossed halves hold +u and -u, their mean the offset."""
     return vref * (result_a + result_b) / (cycles * (cycles - 1))
+
+
+def ideal_word(volts_in, offset, cycles, vref):
+    """Word of the ideal loop for an input and a raw offset that stays put while the input is crossed."""
+    straight, _, _ = run_half((volts_in + offset) / vref, cycles)
+    crossed, _, _ = run_half((offset - volts_in) / vref, cycles)
+    return half_result(straight, cycles) - half_result(crossed, cycles)
 
 
 def read_record(path):
@@ -154,8 +163,12 @@ def offset_figures(record, cycles, vref, vdd):
         stream = [1] + [decisions[cycle] for cycle in range(base + 1, base + cycles)]
         halves.append(half_result(stream, cycles))
     word = word_value(record["words"][0][1:], vdd)
+    offset = raw_offset(halves[0], halves[1], cycles, vref)
     return {
-        "offset_half_mv": 1000.0 * raw_offset(halves[0], halves[1], cycles, vref),
+        "offset_half_mv": 1000.0 * offset,
+        "offset_half_uv": 1e6 * offset,
+        "offset_word_counts": halves[0] + halves[1],
+        "chop_distance_counts": word - ideal_word(record["inputs"][0], offset, cycles, vref),
         "word_from_decisions_mismatch": abs(halves[0] - halves[1] - word),
     }
 

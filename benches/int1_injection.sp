@@ -1,0 +1,66 @@
+int1_injection: differential charge left on the first sampling capacitors with zero input
+.include analog/int1.sp
+.include analog/int2.sp
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* pins through their source impedance
+* clock edges of 5 ns in ten segments, so that every step across the logic threshold is short
+vclk clk_src 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5} 
++ 3n {vdd*0.4} 3.5n {vdd*0.3} 4n {vdd*0.2} 4.5n {vdd*0.1} 5n {0} 500n {0} 500.5n {vdd*0.1} 
++ 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7} 
++ 504n {vdd*0.8} 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 0.7u 0 0.705u {vdd})
+ren en_src en 1k
+vrefp refp_src 0 0.9
+rrefp refp_src refp 1k
+vrefn refn_src 0 0.3
+rrefn refn_src refn 1k
+
+* zero differential input at the 0.6 V common mode
+vinp inp_src 0 0.6
+rinp inp_src inp 1k
+vinn inn_src 0 0.6
+rinn inn_src inn 1k
+
+* straight input, reset every phi1 and the dac forced, through kit cells
+xhi high vddd 0 sg13g2_tiehi
+xlo low vddd 0 sg13g2_tielo
+xbrst rst high vddd 0 sg13g2_buf_2
+xbchop chop low vddd 0 sg13g2_buf_2
+xbforce force high vddd 0 sg13g2_buf_2
+
+xbias ena enb vbp vbpc vbnc vbn vdda 0 bias
+xclk clk en rst chop ena enb p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb vdda 0 clockgen
+xint1 inp inn refp refn v1p v1n vbp vbpc vbnc vbn
++ p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int1
+xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc vbn
++ p1e p1d p1db p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int2
+xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda 0 comparator
+
+.control
+set num_threads=1
+save vdda p2e xint1.xsc.tp xint1.xsc.bp xint1.xsc.tn xint1.xsc.bn
+tran 1n 6.6u 0 10n
+
+* both plates of each sampling capacitor float between the delayed phi1 edge and p2e,
+* so the charge is read as p2e starts to rise, before its switches conduct
+let start = 0.1*v(vdda)[0]
+let sampled = (v(xint1.xsc.tp)-v(xint1.xsc.bp))-(v(xint1.xsc.tn)-v(xint1.xsc.bn))
+let total = 0
+let cycle = 4
+while cycle < 7
+  let t = cycle*1e-6
+  let left = 1
+  meas tran left find sampled when v(p2e)=$&start rise=1 td=$&t
+  let total = total + left
+  let cycle = cycle + 1
+end
+let injection_offset_mv = 1e3*total/3
+let injection_offset_abs_mv = abs(injection_offset_mv)
+echo "injection_offset_mv = $&injection_offset_mv"
+echo "injection_offset_abs_mv = $&injection_offset_abs_mv"
+.endc
+.end

@@ -1,0 +1,236 @@
+Corner crossings
+================
+
+CI judges every row at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The specification's ranges also allow fast transistors hot at the lowest supply and cold at the highest, and passives that move against the transistors. The shortest bench of each block is run once at these four crossings, outside CI. As in CI, ``ota1`` and ``int1_sc`` are simulated from their extracted layouts and every other block from its schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 40
+
+   * - Crossing
+     - MOS
+     - Supply
+     - Temperature
+     - rppd and cap_cmim
+   * - ``fast_hot_low``
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ``fast_cold_high``
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ``slow_mos_fast_rc``
+     - ss
+     - 1.2 V
+     - 27 C
+     - bcs
+   * - ``fast_mos_slow_rc``
+     - ff
+     - 1.2 V
+     - 27 C
+     - wcs
+
+Slow transistors cold at the lowest supply are the slow corner of CI and are not repeated here.
+
+Running
+-------
+
+The crossings have their own configuration, ``crossings/crossings.toml``, which holds the four corners, the benches below and rows that repeat the specification's limits for them. It lies outside ``signoff/`` because CI runs every configuration there. The run is::
+
+    make crossings
+
+which builds the logic and the layouts and then calls ``signoff sim crossings/crossings.toml bias_start ota1_loop ota2_loop clockgen_check comparator_check int1_step digital_check powerdown -j 2 --out build/crossings`` and leaves the table in ``build/crossings/spec/table.md``. It takes about 7 CPU minutes. The sleep rows are judged at the temperature of each crossing, whereas the specification's rows hold them at 85 C at every corner.
+
+Results
+-------
+
+The figures below are from one run of ``signoff sim crossings/crossings.toml`` with the benches above (``-j 2 --out build/crossings``), on the extracted first integrator and the schematics of the other blocks, with the files of commit 2b94b83 and the uncommitted changes that were in the tree then: ``ota1`` and ``int1_sc`` without their wire estimates (their layouts are extracted), ``int1_step`` starting from power-down and the reworked ``ota1_loop``. ``clockgen`` and ``comparator`` are those of that commit. A dash marks a run that gave no value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Row
+     - Limit
+     - fast_hot_low
+     - fast_cold_high
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+     - Bench
+   * - bias start-up after a 10 us supply ramp (us)
+     - at most 20
+     - 9.14
+     - 9.03
+     - 9.26
+     - 9.06
+     - ``bias_start``
+   * - first OTA DC gain (dB)
+     - at least 60
+     - 73.5
+     - 75.8
+     - 76.9
+     - 76.1
+     - ``ota1_loop``
+   * - first OTA phase margin (deg)
+     - at least 55
+     - 97.2
+     - 93.2
+     - 98.0
+     - 95.3
+     - ``ota1_loop``
+   * - second OTA phase margin (deg)
+     - at least 55
+     - 89.6
+     - 89.4
+     - 89.5
+     - 89.4
+     - ``ota2_loop``
+   * - first integrator settling to 0.1 % (ns)
+     - at most 400
+     - 147.8
+     - \-
+     - \-
+     - 190.7
+     - ``int1_step``
+   * - first-integrator step, full-scale input (mV)
+     - 235.2 to 244.8
+     - 240.8
+     - \-
+     - \-
+     - 240.9
+     - ``int1_step``
+   * - smallest non-overlap gap (ns)
+     - at least 5
+     - 9.20
+     - 5.14
+     - 8.18
+     - 6.95
+     - ``clockgen_check``
+   * - early to delayed phase (ns)
+     - at least 3
+     - 9.14
+     - 5.09
+     - 8.11
+     - 6.88
+     - ``clockgen_check``
+   * - clock outputs at a wrong level with EN low
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``clockgen_check``
+   * - wrong comparator decisions, both DAC selects on
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - ``comparator_check``
+   * - first self-test word after EN (cycles)
+     - 84
+     - 84
+     - 84
+     - 84
+     - 84
+     - ``digital_check``
+   * - analog supply current powered down (uA)
+     - at most 0.5
+     - 0.071
+     - 0.0047
+     - 0.0012
+     - 0.011
+     - ``powerdown``
+   * - sensor pin current with EN low (nA)
+     - at most 1
+     - 0.064
+     - 0.0086
+     - 0.0034
+     - 0.012
+     - ``powerdown``
+   * - reference current with EN low (nA)
+     - at most 5
+     - 1.14
+     - 0.0025
+     - 0.0042
+     - 0.10
+     - ``powerdown``
+
+The same runs give these figures, which no row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 12 12 12 14
+
+   * - Figure
+     - fast_hot_low
+     - fast_cold_high
+     - slow_mos_fast_rc
+     - fast_mos_slow_rc
+     - Bench
+   * - first OTA gain at +-0.45 V differential output (dB)
+     - 49.8
+     - 75.4
+     - 74.7
+     - 75.2
+     - ``ota1_loop``
+   * - phi1 hold-loop phase margin (deg)
+     - 92.3
+     - 85.8
+     - 94.6
+     - 90.3
+     - ``ota1_loop``
+   * - common-mode loop phase margin (deg)
+     - 100.1
+     - 91.6
+     - 101.3
+     - 97.7
+     - ``ota1_loop``
+   * - second OTA DC gain (dB)
+     - 43.8
+     - 48.6
+     - 45.4
+     - 47.3
+     - ``ota2_loop``
+   * - reset residue at the start of phi2 (uV)
+     - 10.4
+     - \-
+     - \-
+     - 86.9
+     - ``int1_step``
+   * - voltage across the bias resistor (mV)
+     - 146.9
+     - 104.8
+     - 125.0
+     - 125.3
+     - ``bias_start``
+   * - comparator decision time (ns)
+     - 0.75
+     - 0.51
+     - 1.03
+     - 0.61
+     - ``comparator_check``
+   * - phase overlaps, wake-up included
+     - 0
+     - 0
+     - 1
+     - 0
+     - ``clockgen_check``
+
+Misses
+------
+
+Every row is met at every crossing. The following were found on the way or lie close to a limit.
+
+In the table above ``int1_step`` has no operating point at ``fast_cold_high`` and ``slow_mos_fast_rc``. Newton iteration, gmin stepping, source stepping and the transient start all failed and left every node at nan. The version that started with EN high failed in the same way. In sleep the nodes behind the power-down headers (``vddo`` of both OTAs, ``vddb`` of the bias, the stacks of the comparator and of the clock drivers) are held only by leakage, and nodesets of those nodes and changes of gmin, abstol, the iteration limits or the solver did not help. The bench now sets ``.option rshunt=1e11``, 100 Gohm from every node to ground. Rerun with ``signoff sim crossings/crossings.toml int1_step --corner CROSSING`` on the extracted first integrator, it settles in 134.0 ns with a 241.4 mV step at ``slow_mos_fast_rc`` and in 140.4 ns with 241.2 mV at ``fast_cold_high``.
+
+The reset residue of the drawn first integrator reaches 86.9 uV at ``fast_mos_slow_rc``, above the 50 uV that the error budget allows for it. No row holds the residue.
+
+``clockgen_check`` finds p1e and p2e above half the supply together for a moment at the EN rising edge at ``slow_mos_fast_rc``, where the smaller of the two peaks at 0.615 V (0.524 V for the delayed phases). The integrators are held in reset during wake-up, so no conversion sees it.
+
+The first OTA keeps 49.8 dB at +-0.45 V differential output at ``fast_hot_low``, against 54.8 dB at the fast corner. The ideal loop tolerates gains down to about 50 dB, and the first integrator reaches 0.41 V only at the edge of the usable input.
+
+The smallest non-overlap gap, 5.14 ns at ``fast_cold_high``, is the closest approach to any limit of the crossings. The row ``clock_gap_cold`` holds this case in CI, ``clock_gap`` at the fast corner with ``at = {temp = -40}``.

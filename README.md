@@ -89,14 +89,17 @@ The schematic is symmetric and has no mismatch yet, so the raw offset of one hal
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
-A conversion on transistors with the default inputs (two self-test conversions, +0.25 V and then -0.15 V, at the typical corner):
+| Command | What it does |
+|---|---|
+| `make test` | the test command that CI calls: unit tests of the measurement code, the logic testbenches, the layouts, then `signoff run` on every configuration in `signoff/` |
+| `make conversion` | two self-test conversions on transistors, +0.25 V and then -0.15 V, at the typical corner |
+| `make layout` | writes `build/layout/ota1.gds` and `build/layout/int1_sc.gds` from the scripts in `layout/` |
+| `make layout-png` | renders the drawn core to `doc/int1_layout.png` |
+| `make window` | the 45-cycle conversion window at three largest steps and two clock edge shapes (`doc/transient_window.rst`) |
+| `make crossings` | the shortest bench of each block at the corner crossings (`doc/corner_crossings.rst`) |
 
-    make conversion
+The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
 
-The test command that CI calls (unit tests of the measurement code, the logic testbenches, then `signoff run` on every configuration in `signoff/`):
-
-    make test
-
-A transistor-level conversion costs about 3.8 CPU seconds per 1 MHz cycle, measured on `conv_full` (3,950 s for 1,048 cycles) and `conv_selftest` (592 s for 153 cycles) while six to eight other single-threaded simulations ran on the same machine. `conv_full` is therefore allowed 132 minutes, twice the 66 minutes that it took, and it sets the length of the whole CI run.
+A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine). On the 45-cycle window alone on the machine it takes 3.45 CPU seconds, 526 accepted and 168 rejected time points and 2,404 Newton iterations per cycle (`doc/transient_window.rst`). `conv_full` is allowed 118 minutes, twice its measured time. It runs three times in a sign-off, once without mismatch and at the two mismatch seeds of row `chop_residue`, and these runs set the length of the whole CI run. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
