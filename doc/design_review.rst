@@ -85,5 +85,5 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 15
      - The schematic is symmetric, so its raw half offset is 0 and CHSL was never seen cancelling an offset, and at 32 cycles one count is 0.6 mV, too coarse to show it.
      - the technique is not shown
-     - ``conv_full`` records every decision of its conversion, and a row runs it at one fixed mismatch seed. The record gives the raw offset of one half and the chopped word's distance from the ideal loop's word for the same input and offset. Short mismatch benches give the OTA, comparator and charge-injection offsets at 12 seeds.
-     - Rows ``chop_residue`` (two seeds, ``conv_full``), ``ota1_offset``, ``comparator_offset`` and ``int1_injection`` (12 seeds each).
+     - ``conv_full`` records every decision of its conversion, and the row ``chop_residue`` runs it at two fixed mismatch seeds (``make chop-residue``, outside CI for its time). The record gives the raw offset of one half and the chopped word's distance from the ideal loop's word for the same input and offset. Short mismatch benches give the OTA, comparator and charge-injection offsets at 12 seeds.
+     - ``make chop-residue`` (two seeds of ``conv_full``); rows ``ota1_offset``, ``comparator_offset`` and ``int1_injection`` (12 seeds each).

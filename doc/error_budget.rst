@@ -31,8 +31,8 @@ Noise and error terms
      - 
      - 6 uV
    * - Reset residue
-     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2; the schematic is symmetric, so the figure (under 1 uV at every corner) only shows that the reset completes, and mismatch runs will give the real residue
-     - under 1 uV
+     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2, with the first integrator's core extracted from its layout (``signoff sim signoff/halfcyclechopadc.toml int1_step``): 4.0 uV at tt, 5.7 uV at slow and 1.1 uV at fast
+     - 5.7 uV at most
      - 2 uV budgeted
    * - Total
      - root sum of squares, with the slow-corner OTA noise

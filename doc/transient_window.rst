@@ -56,6 +56,16 @@ sequencer precision 1 ps                          segmented 100 ns completes, ra
 single ramps, 2 ns delay
 transient iteration limit itl4 = 40               the same points and iterations, so the rejected points are
                                                   rejected for truncation error, not for Newton failures
+method=trap, segmented 20 ns                      stops at 12.01 us
+method=trap, single ramp 20 ns                    completes with 344 accepted and 128 rejected points a cycle,
+                                                  against 526 and 168 with gear, but not robust (row above)
 ================================================  ==============================================================
 
+
 The 2 ns delay has a reason of its own. The logic sees an input only when the analog time passes its next whole nanosecond, so its outputs come dated up to one accepted step in the past, and with a delay shorter than that age d_cosim sets a breakpoint behind the accepted point and the step is taken again. The runs above show that this is not the cause of the stops, so the delay stays at 100 ps.
+
+Cost
+----
+
+The cost of a conversion was attacked three times, and each attempt is withdrawn. Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS but overlapped p1d and p2d at wake-up at slow. Single-ramp clock edges cut the accepted points from 526 to 468 a cycle while the rejected points rose to 179, and they stop runs as shown above. Trapezoidal integration (``method=trap`` in the window decks, run with ``signoff sim`` on a configuration that includes the project's) cut the accepted points by a third with single ramps but stopped the segmented window at 12.01 us. About 85 % of the time points fall in the 40 ns after each clock edge, at the pin crossing, at the p2d to p1e change with the comparator and at the p1d rise, so a real saving needs fewer switching events and devices in those windows.
+

@@ -48,44 +48,57 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, as no block is drawn yet. They are the figures of `signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER` at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The rows of the behavioural model, the drawn first integrator and the logic flow are not built yet and are listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| first OTA DC gain in its integrating load | at least 60 dB | 76.6 | 73.6 | 75.4 | `ota1_loop` |
-| first OTA phase margin, phi2 network | at least 55 deg | 87.3 | 86.4 | 87.3 | `ota1_loop` |
+| first OTA DC gain in its integrating load (X) | at least 60 dB | 76.7 | 73.7 | 75.5 | `ota1_loop` |
+| first OTA phase margin, phi2 network (X) | at least 55 deg | 96.5 | 101.8 | 94.8 | `ota1_loop` |
 | second OTA phase margin | at least 55 deg | 89.5 | 89.5 | 89.5 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step | at most 400 ns | 170 | 251 | 131 | `int1_step` |
-| wake-up, bias within 2 % and both common modes within 20 mV | at most 20 us | 1.78 | 7.78 | 3.78 | `wakeup` |
+| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 169 | 211 | 135 | `int1_step` |
+| wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 3.78 | 6.78 | 1.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
-| analog supply current powered down, 85 C, clock running | at most 0.5 uA | 0.017 | 0.004 | 0.085 | `powerdown` |
-| active power at 1.2 V and 27 C | at most 0.3 mW | 0.092 | 0.081 | 0.104 | `active` |
-| full 2 x 512 conversion of +0.25 V | within +-0.5 % of Vref | -0.0066 | | | `conv_full` |
-| self-test conversions of +0.25 V and -0.15 V, larger error | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
-| self-test conversions of +0.48 V and -0.48 V, larger error | within +-3 % of Vref | -0.97 | | | `conv_edge` |
-| first-integrator step for full-scale input, a1 (Vin + Vref) | 235.2 to 244.8 mV | 240.4 | 240.4 | 240.4 | `int1_step` |
+| analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.016 | 0.004 | 0.085 | `powerdown` |
+| active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.092 | 0.081 | 0.105 | `active` |
+| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | FULL_ERR | | | `conv_full` |
+| self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
+| self-test conversions of +0.48 V and -0.48 V, larger error (X) | within +-3 % of Vref | -0.97 | | | `conv_edge` |
+| first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.7 | 240.8 | 240.5 | `int1_step` |
+| first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 4.00 | | | `ota1_offset` |
+| comparator input offset, worst of 12 seeds | at most 30 mV | 9.35 | | | `comparator_offset` |
+| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.157 (missed) | | | `int1_injection` |
 | smallest non-overlap gap | at least 5 ns | 7.51 | 8.13 | 7.45 | `clockgen_check` |
+| smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 5.14 | `clockgen_check` |
 | early to delayed phase | at least 3 ns | 7.43 | 8.06 | 7.39 | `clockgen_check` |
 | clock outputs at a wrong level with EN low | 0 | 0 | 0 | 0 | `clockgen_check` |
 | wrong comparator decisions, both DAC selects on | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `comparator_check` |
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
-| sensor and reference current with EN low, 85 C | at most 1 nA, 5 nA | 0.06, 0.23 | 0.04, 0.03 | 0.09, 1.09 | `powerdown` |
+| sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.23 | 0.04, 0.03 | 0.09, 1.09 | `powerdown` |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
 
-Figures that the review needs and no row holds, from the same runs:
+The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
+
+The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.80 to +9.35 mV. The charge-injection imbalance of the drawn network is 0.081 to 0.157 mV, with a systematic 0.102 mV that the schematic (0.030 mV at most) does not have, so seed 2 misses its bound. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator, run outside CI) shows CHSL at its real length:
+
+| Seed | Raw offset of one half | Raw offset in word counts | Word | Chopped word less the ideal loop's | Error |
+|---|---|---|---|---|---|
+| sample 1 | 3,545 uV | 1,546 | 109,002 | -12 counts | -0.0043 % of Vref |
+| sample 2 | 743 uV | 324 | 109,000 | -14 counts | -0.0051 % of Vref |
+
+The ideal loop gives 109,012 without offset. The raw offsets of 0.74 and 3.5 mV fall to 12 and 14 counts (28 and 32 uV), within the 32-count bound of the row, and most of that residue is the finite-gain error that the converter shows without mismatch as well.
+
+Figures that the review needs and no row holds, from the same runs except where a row says otherwise:
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| phi1 hold-loop phase margin, Cs2 attached (deg) | 85.0 | 83.4 | 85.0 | `ota1_loop` |
-| common-mode loop phase margin (deg) | 91.4 | 87.3 | 92.2 | `ota1_loop` |
-| first OTA gain at +-0.45 V differential output (dB) | 75.3 | 72.2 | 54.8 | `ota1_loop` |
+| phi1 hold-loop phase margin, int2_sc sampling (deg) (X) | 92.0 | 96.3 | 88.7 | `ota1_loop` |
+| common-mode loop phase margin (deg) (X) | 99.4 | 101.5 | 96.6 | `ota1_loop` |
+| first OTA gain at +-0.45 V differential output (dB) (X) | 75.4 | 72.3 | 54.9 | `ota1_loop` |
 | second OTA DC gain (dB) | 46.4 | 46.4 | 45.3 | `ota2_loop` |
-| first OTA noise after decimation, a .noise estimate (uV rms) | 7.7 | 8.3 | 8.4 | `ota1_noise` |
-| reset residue at the start of phi2 (uV) | 0.005 | 0.60 | 0.010 | `int1_step` |
-| raw offset of one half, next to the chopped word (mV) | 0 | 0 | 0 | `conv_selftest` |
-| comparator decision time (ns) | 0.79 | 1.48 | 0.53 | `comparator_check` |
+| first OTA noise after decimation, a .noise estimate (uV rms), schematic, from an earlier `signoff sim` run | 7.7 | 8.3 | 8.4 | `ota1_noise` |
+| reset residue at the start of phi2 (uV) (X) | 4.0 | 5.7 | 1.1 | `int1_step` |
 
-The schematic is symmetric and has no mismatch yet, so the raw offset of one half and the reset residue show only that the circuit is balanced; fixed-seed mismatch runs will give their real values. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors.
+The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance of the bottom-plate switches in series with Cs1 adds a zero to the feedback network. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors. The crossings of the corners are in `doc/corner_crossings.rst`.
 
 ## Running it
 
@@ -98,8 +111,9 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
 | `make layout` | writes `build/layout/ota1.gds` and `build/layout/int1_sc.gds` from the scripts in `layout/` |
 | `make layout-png` | renders the drawn core to `doc/int1_layout.png` |
 | `make window` | the 45-cycle conversion window at three largest steps and two clock edge shapes (`doc/transient_window.rst`) |
+| `make chop-residue` | the full conversion at two mismatch seeds, raw half offset and chopped word against the ideal loop |
 | `make crossings` | the shortest bench of each block at the corner crossings (`doc/corner_crossings.rst`) |
 
 The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
 
-A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine). On the 45-cycle window alone on the machine it takes 3.45 CPU seconds, 526 accepted and 168 rejected time points and 2,404 Newton iterations per cycle (`doc/transient_window.rst`). `conv_full` is allowed 118 minutes, twice its measured time. It runs three times in a sign-off, once without mismatch and at the two mismatch seeds of row `chop_residue`, and these runs set the length of the whole CI run. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine). On the 45-cycle window alone on the machine it takes 3.45 CPU seconds, 526 accepted and 168 rejected time points and 2,404 Newton iterations per cycle (`doc/transient_window.rst`). `conv_full` is allowed 118 minutes and sets the length of the whole CI run. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
