@@ -48,7 +48,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
 | analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.016 | 0.004 | 0.085 | `powerdown` |
 | active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.092 | 0.081 | 0.105 | `active` |
-| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | FULL_ERR | | | `conv_full` |
+| full 2 x 512 conversion of +0.25 V, schematic first integrator, before the layout | within +-0.5 % of Vref | -0.0066 | | | `conv_full` |
 | self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
 | self-test conversions of +0.48 V and -0.48 V, larger error (X) | within +-3 % of Vref | -0.97 | | | `conv_edge` |
 | first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.7 | 240.8 | 240.5 | `int1_step` |
