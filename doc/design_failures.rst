@@ -87,7 +87,11 @@ Reset residue of 1.2 mV after drawing
    Port labels placed beyond the ends of the ``pr`` and ``p2d`` tracks lengthened those tracks on one side only, which coupled 4.17 fF from ``pr`` to ``ota_inn`` against 0.80 fF to ``ota_inp``. ``int1_step`` at tt then read 1182 uV of reset residue, against 0.005 uV on the schematic. Labels now sit on existing wire and ``outp`` and ``outn`` share one track, which brought the residue to 49.8 uV.
 
 Charge-injection imbalance of the drawn network
-   With the extracted ``int1_sc`` the ``int1_injection`` bench read a systematic 0.100 mV at every seed (0.0003 mV on the schematic), and one of 12 seeds crossed the row's 0.15 mV. ``p1d`` coupled 46 aF to ``tn`` but 24 aF to ``tp``, and REFN 0.48 fF to ``tn`` against 0.29 fF to ``tp``. The clock and reference lines were rerouted so that each couples to both halves within 8 aF, and the output reset devices got gate contacts at both ends. This brought the reset residue from 49.8 to 4.0 uV at tt, but the injection figure stayed at 0.102 mV nominal and 0.157 mV at seed 2. With every capacitor on ``tp``, ``tn``, ``bp`` and ``bn`` removed from the extraction it falls to 0.022 mV, while no single group of couplings moves it, so the 18 fF of parasitic on the floating bottom plates is the suspect. The row stands in ``signoff/pending``.
+   With the extracted ``int1_sc`` the ``int1_injection`` bench read a systematic 0.100 mV at every seed (0.0003 mV on the schematic), and one of 12 seeds crossed the row's 0.15 mV. ``p1d`` coupled 46 aF to ``tn`` but 24 aF to ``tp``, and REFN 0.48 fF to ``tn`` against 0.29 fF to ``tp``. The clock and reference lines were rerouted so that each couples to both halves within 8 aF, and the output reset devices got gate contacts at both ends. This brought the reset residue from 49.8 to 4.0 uV at tt, but the injection figure stayed at 0.102 mV nominal and 0.157 mV at seed 2. With every capacitor on ``tp``, ``tn``, ``bp`` and ``bn`` removed from the extraction it fell to 0.022 mV, while no single group of couplings on those nets moved it.
+
+   The asymmetry sat on the input tracks, which run across both halves in both routing channels. ``inn`` lay beside the ``p1s`` and ``p1sb`` tracks over their whole length and ``inp`` beside ``refn`` and ``refp``, so the extraction gave 4.51 fF from ``p1s`` and 2.10 fF from ``p1sb`` to ``inn`` against 0.11 and 0.16 fF to ``inp``. As the straight input switches open, ``p1s`` pulls ``inn`` about 20 mV further than ``inp`` through its 1 kohm source, and the switches leave a 6 mV differential step on the top plates. The bottom plates float by then, and their 21.6 fF of parasitic (2.1 % of Cs1) turns that step into 0.11 mV across the sampling capacitors. In copies of the bench run at tt without mismatch on an edited extraction, giving each pair of couplings to ``inp`` and ``inn`` its mean value brought the figure from 0.102 to 0.0019 mV, doing so for ``p1s`` and ``p1sb`` alone gave 0.0072 mV, and for ``refn`` and ``refp`` alone 0.097 mV. Each input pair now has a supply track on both sides (``vss`` in the NMOS channel, ``vdda`` in the PMOS channel), which brings the coupling of every clock and reference line to ``inp`` and ``inn`` within 14 aF of its twin. ``int1_injection`` then reads 0.0024 mV at the nominal draw and -0.018 to +0.056 mV over its 12 seeds at tt, worst 0.056 mV at seed 2 (``signoff sim``, extracted). In half B, where ``p1x`` switches, a copy of the bench with CHOP high read -0.0031 mV before the change and 0.0003 mV after.
+
+   Note that the bench reads the voltage across Cs1, while the integrator takes the charge of the floating bottom-plate node, which a top-plate step after p1e does not change. On the old layout, balancing the couplings moved the integrator's differential output at the end of phi2 by 1.8 uV, that is 0.009 mV at the input for a1 = 0.2, while the bench figure moved by 0.100 mV. Most of the old systematic term therefore came from the way the bench reads the sample, which counts every top-plate step after the bottom plates have opened at the ratio of the bottom-plate parasitic to Cs1. The bench was left as it is.
 
 Benches and simulation
 ----------------------

@@ -114,11 +114,11 @@ def channel(y, names):
 T, N, P, C1, C2 = -13.6, 0.0, 10.5, 20.0, 52.0
 rows = {
     T: channel(T, ["vss"]),
-    N: channel(N, ["vss", "refn", "inp", "inn", "p1s", "p1x", "tp tn", "dn dp", "p1e", "p2e", "bp bn",
-                   "ota_inn ota_inp", "pr", "p2d", "rtp rtn", "outp outn", "rbp rbn", "cmc", "p1d",
+    N: channel(N, ["refn", "vss", "inp", "inn", "shield", "p1s", "p1x", "tp tn", "dn dp", "p1e", "p2e",
+                   "bp bn", "ota_inn ota_inp", "pr", "p2d", "rtp rtn", "outp outn", "rbp rbn", "cmc", "p1d",
                    "vbn", "enb"]),
-    P: channel(P, ["vdda", "refp", "inp", "inn", "p1sb", "p1xb", "tp tn", "dpb dnb", "p2db", "rtp rtn",
-                   "outp outn", "prb", "p1db"]),
+    P: channel(P, ["refp", "vdda", "inp", "inn", "shield", "p1sb", "p1xb", "tp tn", "dpb dnb", "p2db",
+                   "rtp rtn", "outp outn", "prb", "p1db"]),
 }
 
 # output reset across the axis, gate contacted at both ends
@@ -176,8 +176,10 @@ for x in (-24.0, -12.0, 0.0, 12.0, 24.0):
 # inputs and ground between channels
 trunk("inp", -1.5, [rows[N]["inp"], rows[P]["inp"]])
 trunk("inn", 1.5, [rows[N]["inn"], rows[P]["inn"]])
-trunk("vss", -3.0, [rows[T]["vss"], rows[N]["vss"]])
-trunk("vss", 3.0, [rows[T]["vss"], rows[N]["vss"]])
+trunk("vss", -3.0, [rows[T]["vss"], rows[N]["vss"], rows[N]["shield"]])
+trunk("vss", 3.0, [rows[T]["vss"], rows[N]["vss"], rows[N]["shield"]])
+trunk("vdda", -3.0, [rows[P]["vdda"], rows[P]["shield"]])
+trunk("vdda", 3.0, [rows[P]["vdda"], rows[P]["shield"]])
 
 # ports, placed on existing wire so that no track grows on one side only
 for net in ("refn", "inp", "inn", "p1s", "p1x", "p1e", "p2e", "pr", "p2d", "cmc", "p1d", "vbn", "vss"):
@@ -195,6 +197,12 @@ label("dn", -9.64, rows[N]["dn"])
 label("dp", 9.64, rows[N]["dp"])
 label("dpb", -2.71, rows[P]["dpb"])
 label("dnb", 2.71, rows[P]["dnb"])
+
+# a supply track on each side of the input pair keeps the clock tracks from running beside one input only,
+# which kicked that input alone as the input switches opened
+for row, supply in ((N, "vss"), (P, "vdda")):
+    ends = tracks[("inp", rows[row]["inp"])] + tracks[("inn", rows[row]["inn"])]
+    tracks[(supply, rows[row]["shield"])] += [min(ends), max(ends)]
 
 # metal2 tracks, the shared ones equally long on both sides
 for (net, y), xs in tracks.items():
