@@ -31,20 +31,22 @@ xe1_n1 early1_n request1 e1_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 xe1_n2 e1_stack late2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * early to delayed phase 1
-* four long-channel stages, 2.4 ns each, nearly flat over corners
-* an rc ramp of 12 ns here made the inverter behind it stop the transient solver at its threshold
+* four long-channel stages with mim loads, 8.9 ns from early to delayed at tt
+* an rc ramp of 12 ns here made the inverter behind it stop the transient solver at its threshold.
+* the loads were mos gates, which took a device evaluation each on every newton step of a conversion.
+* the mim spreads the delay more over corners, so it is sized for 5 ns of gap at ff, 1.32 v and -40 c.
 xd11_n d1_1 early1_n vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd11_p d1_1 early1_n vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd11_c vss d1_1 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd11_c d1_1 vss cap_cmim w=6.8u l=6.8u
 xd12_n d1_2 d1_1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd12_p d1_2 d1_1 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd12_c vss d1_2 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd12_c d1_2 vss cap_cmim w=6.8u l=6.8u
 xd13_n d1_3 d1_2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd13_p d1_3 d1_2 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd13_c vss d1_3 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd13_c d1_3 vss cap_cmim w=6.8u l=6.8u
 xd14_n ramp1 d1_3 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd14_p ramp1 d1_3 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd14_c vss ramp1 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd14_c ramp1 vss cap_cmim w=6.8u l=6.8u
 xl1_n late1 ramp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl1_p late1 ramp1 vlogic vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl1b_n late1_n late1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -61,16 +63,16 @@ xe2b_p early2_n early2 vlogic vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 * early to delayed phase 2
 xd21_n d2_1 early2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd21_p d2_1 early2 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd21_c vss d2_1 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd21_c d2_1 vss cap_cmim w=6.8u l=6.8u
 xd22_n d2_2 d2_1 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd22_p d2_2 d2_1 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd22_c vss d2_2 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd22_c d2_2 vss cap_cmim w=6.8u l=6.8u
 xd23_n d2_3 d2_2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd23_p d2_3 d2_2 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd23_c vss d2_3 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd23_c d2_3 vss cap_cmim w=6.8u l=6.8u
 xd24_n ramp2 d2_3 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd24_p ramp2 d2_3 vlogic vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd24_c vss ramp2 vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd24_c ramp2 vss cap_cmim w=6.8u l=6.8u
 xl2_n late2_n ramp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl2_p late2_n ramp2 vlogic vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
