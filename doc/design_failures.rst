@@ -101,5 +101,11 @@ Converter runs that stop with single-ramp clock edges or long steps
 Cheaper clock delay chains that overlapped the phases
    Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS with gaps of 7.6, 10.3 and 6.2 ns at tt, slow and fast, but p1d and p2d both rose to about 0.75 V at wake-up at slow, because the phase drivers are powered while the delay nodes still charge. A version with one MIM a chain gave a 3.8 ns gap at fast. Both were withdrawn, and the conversion cost stays at 3.36 CPU-seconds per cycle.
 
+MIM delay loads that shortened the cold gap
+   MIM capacitors of 6.0 x 6.0 um in place of the eight NMOS gate loads of the four-stage delay chains gave the old 7.51 ns gap at tt but 4.54 ns at ff, 1.32 V and -40 C, against 5.14 ns with the gate loads. A MIM capacitor does not speed up with the transistors, and bcs lowers it by 10 %, so the delay spreads further over corners. The capacitors are 6.8 x 6.8 um, which gives 5.38 ns at that crossing and 11.6 ns at slow (``clockgen_check``, ``signoff sim`` at tt, slow and fast and the crossing ``fast_cold_high``).
+
+Delayed phases both high at wake-up at slow
+   ``clockgen_check`` at slow reports one phase overlap with the earlier gate-loaded chains too, so the wake-up overlap that withdrew the two-stage chains is not theirs alone. At the EN edge (4.2556 us) p1d and p2d both stay above half the supply for 1.2 ns and reach 0.80 V with the gate loads, and for 1.0 ns and 0.77 V with the MIM loads (a copy of the bench that measures the overlap). No row judges it, and the cause was not looked into further.
+
 Comparator run stopped near its threshold
    In a slow-ramp check of the comparator offset outside the project's benches, seed 6 stopped with "timestep too small" at node ``xcmp.tail`` on a p1e edge, 0.87 mV from the threshold. The ``comparator_offset`` bench finds the offset by bisection of 18 decisions and stopped on none of its 12 seeds.

@@ -67,5 +67,69 @@ The 2 ns delay has a reason of its own. The logic sees an input only when the an
 Cost
 ----
 
-The cost of a conversion was attacked three times, and each attempt is withdrawn. Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS but overlapped p1d and p2d at wake-up at slow. Single-ramp clock edges cut the accepted points from 526 to 468 a cycle while the rejected points rose to 179, and they stop runs as shown above. Trapezoidal integration (``method=trap`` in the window decks, run with ``signoff sim`` on a configuration that includes the project's) cut the accepted points by a third with single ramps but stopped the segmented window at 12.01 us. About 85 % of the time points fall in the 40 ns after each clock edge, at the pin crossing, at the p2d to p1e change with the comparator and at the p1d rise, so a real saving needs fewer switching events and devices in those windows.
+The cost of a conversion was attacked four times. Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS but overlapped p1d and p2d at wake-up at slow. Single-ramp clock edges cut the accepted points from 526 to 468 a cycle while the rejected points rose to 179, and they stop runs as shown above. Trapezoidal integration (``method=trap`` in the window decks, run with ``signoff sim`` on a configuration that includes the project's) cut the accepted points by a third with single ramps but stopped the segmented window at 12.01 us. These three are withdrawn. The fourth, MIM loads on the four delay stages, is in the design and saves about 3 % of the CPU time.
 
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the segmented 20 ns window at tt with the extracted first integrator, one copy of the deck through ``signoff sim`` for each variant, three variants at a time. The window holds 293 PSP devices (92 in ``clockgen``, 51 in ``comparator``, 45 in the extracted ``ota1``, 31 each in ``int1_sc`` and ``int2_sc``, 19 in ``bias``, 12 in ``ota2`` and 12 in the three kit buffers). Of the 160 CPU seconds of the committed netlists before the change, 134 are device evaluation, 13 are LU factorisation and the rest is solving, truncation and the co-simulation, so one Newton iteration costs about 1.25 ms.
+
+The accepted points of the conversion cycles gather at the edges. Per cycle, the 5 ns clock edges hold 75 and 79 points, the first 20 ns after them a further 138 and 138, and the 1 ns bins with the most points are the two pin crossings (34 and 35), the p2d fall with the p1e rise and the comparator decision (44), the p1d fall with the p2e rise (31) and the p2d rise (31).
+
+To find which block sets the step, a copy of the window saved every node from 28 to 31 us. For each accepted step the node with the largest third-difference estimate of the truncation error, taken relative to 1e-4 of its level, was counted against its block. This is an estimate, because ngspice judges the charges of the devices and not the node voltages. Of the 499 steps a cycle below 15 ns, the estimate puts 268 on ``clockgen``, 58 on ``comparator``, 57 on ``int2_sc``, 50 on ``ota1``, 35 on the phase and select wires between blocks, 18 on ``int1_sc`` and 9 on ``ota2``. Inside ``clockgen`` the two delay chains set 130 steps, the pin gate and header 36, the phase requests 55, the drivers 27 and the late inverters 20.
+
+Fourth attempt
+~~~~~~~~~~~~~~
+
+The eight NMOS gate capacitors (2/3 um) of the delay stages were replaced by 6.8 x 6.8 um MIM capacitors, and the four stages a chain stay. A MIM capacitor is linear and needs no device evaluation. It does not follow the transistor corner, and bcs lowers it by 10 %, so the delay spreads further over corners than with gate loads. At 6.0 um, which gave the old 7.51 ns gap at tt, the gap at ff, 1.32 V and -40 C fell to 4.54 ns. At 6.8 um it is 5.38 ns there, against 5.14 ns before.
+
+==========================  ============  ============  ================
+Window, per cycle           Before        MIM loads     MIM loads and a
+                                                        45-MOS comparator
+==========================  ============  ============  ================
+CPU s                       3.56          3.46          3.39
+Accepted points             523           521           520
+Rejected points             165           158           157
+Newton iterations           2,385         2,270         2,265
+PSP devices                 293           285           279
+==========================  ============  ============  ================
+
+The three columns ran together, so they share one load. Runs of the same netlist in other batches moved the CPU time by up to 18 % (142 to 160 s before the change, 156 to 184 s after it), while the counts repeat exactly. The MIM loads save 4.8 % of the iterations and 7.4 % of the device evaluations, which is 6 % of the evaluation time and 3 % of the whole.
+
+The comparator of the last column takes y from its set-reset latch and drops the EN gates of y and of the plus select, which saves six MOS. Its saving is within the noise of the CPU time, and it gives up the separate EN hold of y and of the plus select in power-down, so it was measured on the window only and is not in the design.
+
+=========================  ==============  =====  =====  =====  ==========  ======================
+Row                        Bench           tt     slow   fast   fast -40 C  Before, same order
+=========================  ==============  =====  =====  =====  ==========  ======================
+gap (ns)                   clockgen_check  8.99   11.61  7.46   5.38        7.51, 8.13, 7.45, 5.14
+early to delayed (ns)      clockgen_check  8.90   11.51  7.40   5.33        7.43, 8.06, 7.39
+wake-up (us)               wakeup          3.78   7.78   1.78               3.78, 6.78, 1.78
+analog sleep current (uA)  powerdown       0.016  0.004  0.085              0.016, 0.004, 0.085
+active power (mW)          active          0.092  0.081  0.105              0.092, 0.081, 0.105
+=========================  ==============  =====  =====  =====  ==========  ======================
+
+``conv_selftest`` gives the words 412 and -248 at every corner, an error of -0.134 % of Vref as before. The wake-up at slow takes one cycle longer, within the 20 us row and the 10 us stretch row. The last three rows of the before column are the CI figures in the README. The fast -40 C column of the gap is ``clockgen_check`` at the fast corner with its cold row, and the crossing ``fast_cold_high`` of ``crossings/crossings.toml`` reads the same 5.38 ns. The planted fault with minimum-length delay stages gives a 2.20 ns gap at tt and still fails the row.
+
+Solver settings
+~~~~~~~~~~~~~~~
+
+Each setting was added to a copy of the window with the MIM loads and run with ``signoff sim``, three copies at a time. The counts repeat exactly from run to run, but the same netlist took 3.46 CPU seconds a cycle in the first batch and 4.08 in the last, so the CPU seconds compare only within one batch. These are figures only, and none of the settings is in the benches.
+
+=====================================  =====  ======  ========  ========  ==========
+Setting, per cycle                     Batch  CPU s   Accepted  Rejected  Iterations
+=====================================  =====  ======  ========  ========  ==========
+none (MIM loads)                       1      3.46    521       158       2,270
+``.option klu``                        2      3.10    521       158       2,272
+``abstol=1e-11 vntol=1e-5``            2      3.48    521       158       2,209
+``chgtol=1e-13``                       2      2.39    311       70        1,555
+``chgtol=1e-12``                       3      stop
+none (MIM loads)                       4      4.08    521       158       2,270
+``xtrtol=10`` in place of 7            4      3.65    476       143       2,118
+``.option klu chgtol=1e-13``           4      2.28    311       70        1,550
+=====================================  =====  ======  ========  ========  ==========
+
+KLU halves the factorisation time (12.0 to 6.9 s) and leaves the counts alone, which makes it the one setting that costs no accuracy. It cannot go into the shared ``[spice]`` options, because it breaks ``.noise``.
+
+The floor of the charge tolerance sets most of the steps. ngspice takes the larger of reltol times the device charge and reltol times chgtol as the allowed charge error, so with reltol at 1e-4 every charge under 10 fC is held to 1e-18 C a step, ten times tighter than with ngspice's default reltol of 1e-3. With chgtol at 1e-13 the window needs 40 % fewer accepted points and 32 % fewer iterations, and ``conv_selftest`` at tt gives the same words, 412 and -248. At 1e-12 the window stopped at 3.14 us with "timestep too small". A looser charge tolerance would therefore need every corner and the edge conversions before it could be weighed, and even with KLU it leaves 2.3 CPU seconds a cycle.
+
+Close to 88 % of the accepted points of a conversion cycle still fall in the 40 ns after its two clock edges. The 1.5 CPU-second aim is out of reach of the device count and of the solver settings that keep the accuracy. The delay chains are the largest single setter of the step, so a chain whose four transitions overlap in time would be the next design to try.

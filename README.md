@@ -48,7 +48,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active` and `conv_selftest` read the same in those runs. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | first OTA phase margin, phi2 network (X) | at least 55 deg | 96.5 | 101.8 | 94.8 | `ota1_loop` |
 | second OTA phase margin | at least 55 deg | 89.5 | 89.5 | 89.5 | `ota2_loop` |
 | first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 169 | 211 | 135 | `int1_step` |
-| wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 3.78 | 6.78 | 1.78 | `wakeup` |
+| wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 3.78 | 7.78 | 1.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
 | analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.016 | 0.004 | 0.085 | `powerdown` |
 | active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.092 | 0.081 | 0.105 | `active` |
@@ -67,9 +67,9 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 4.00 | | | `ota1_offset` |
 | comparator input offset, worst of 12 seeds | at most 30 mV | 9.35 | | | `comparator_offset` |
 | charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.157 (missed) | | | `int1_injection` |
-| smallest non-overlap gap | at least 5 ns | 7.51 | 8.13 | 7.45 | `clockgen_check` |
-| smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 5.14 | `clockgen_check` |
-| early to delayed phase | at least 3 ns | 7.43 | 8.06 | 7.39 | `clockgen_check` |
+| smallest non-overlap gap | at least 5 ns | 8.99 | 11.61 | 7.46 | `clockgen_check` |
+| smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 5.38 | `clockgen_check` |
+| early to delayed phase | at least 3 ns | 8.90 | 11.51 | 7.40 | `clockgen_check` |
 | clock outputs at a wrong level with EN low | 0 | 0 | 0 | 0 | `clockgen_check` |
 | wrong comparator decisions, both DAC selects on | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `comparator_check` |
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
@@ -116,4 +116,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
 
 The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
 
-A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine). On the 45-cycle window alone on the machine it takes 3.45 CPU seconds, 526 accepted and 168 rejected time points and 2,404 Newton iterations per cycle (`doc/transient_window.rst`). `conv_full` is allowed 118 minutes and sets the length of the whole CI run. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine), before the clock generator's delay stages got MIM loads. On the 45-cycle window with the extracted first integrator, the MIM loads take it from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). `conv_full` was not rerun with them. `conv_full` is allowed 118 minutes and sets the length of the whole CI run. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
