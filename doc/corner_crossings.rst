@@ -47,7 +47,7 @@ which builds the logic and the layouts and then calls ``signoff sim crossings/cr
 Results
 -------
 
-The figures below are from one run of ``signoff sim crossings/crossings.toml`` with the benches above (``-j 2 --out build/crossings``), on the extracted first integrator and the schematics of the other blocks, with the files of commit 2b94b83 and the uncommitted changes that were in the tree then: ``ota1`` and ``int1_sc`` without their wire estimates (their layouts are extracted), ``int1_step`` starting from power-down and the reworked ``ota1_loop``. ``clockgen`` and ``comparator`` are those of that commit. A dash marks a run that gave no value.
+The figures below are from one run of ``signoff sim crossings/crossings.toml`` with the benches above (``-j 2 --out build/crossings``), on the extracted first integrator and the schematics of the other blocks, with the files of commit 2b94b83 and the uncommitted changes that were in the tree then: ``ota1`` and ``int1_sc`` without their wire estimates (their layouts are extracted), ``int1_step`` starting from power-down and the reworked ``ota1_loop``. ``comparator`` is that of that commit. The rows of ``clockgen_check`` come from a later run of ``signoff sim crossings/crossings.toml clockgen_check`` at each crossing, with the delay stages loaded by MIM capacitors in place of MOS gates, and it repeated the same levels and overlaps. A dash marks a run that gave no value.
 
 .. list-table::
    :header-rows: 1
@@ -104,17 +104,17 @@ The figures below are from one run of ``signoff sim crossings/crossings.toml`` w
      - ``int1_step``
    * - smallest non-overlap gap (ns)
      - at least 5
-     - 9.20
-     - 5.14
-     - 8.18
-     - 6.95
+     - 9.61
+     - 5.38
+     - 9.56
+     - 8.44
      - ``clockgen_check``
    * - early to delayed phase (ns)
      - at least 3
-     - 9.14
-     - 5.09
-     - 8.11
-     - 6.88
+     - 9.55
+     - 5.33
+     - 9.47
+     - 8.36
      - ``clockgen_check``
    * - clock outputs at a wrong level with EN low
      - 0
@@ -229,8 +229,8 @@ In the table above ``int1_step`` has no operating point at ``fast_cold_high`` an
 
 The reset residue of the drawn first integrator reaches 86.9 uV at ``fast_mos_slow_rc``, above the 50 uV that the error budget allows for it. No row holds the residue.
 
-``clockgen_check`` finds p1e and p2e above half the supply together for a moment at the EN rising edge at ``slow_mos_fast_rc``, where the smaller of the two peaks at 0.615 V (0.524 V for the delayed phases). The integrators are held in reset during wake-up, so no conversion sees it.
+``clockgen_check`` finds p1e and p2e above half the supply together for a moment at the EN rising edge at ``slow_mos_fast_rc``, where the smaller of the two peaks at 0.617 V (0.508 V for the delayed phases, 0.524 V with the MOS gate loads of the delay stages). The integrators are held in reset during wake-up, so no conversion sees it.
 
 The first OTA keeps 49.8 dB at +-0.45 V differential output at ``fast_hot_low``, against 54.8 dB at the fast corner. The ideal loop tolerates gains down to about 50 dB, and the first integrator reaches 0.41 V only at the edge of the usable input.
 
-The smallest non-overlap gap, 5.14 ns at ``fast_cold_high``, is the closest approach to any limit of the crossings. The row ``clock_gap_cold`` holds this case in CI, ``clock_gap`` at the fast corner with ``at = {temp = -40}``.
+The smallest non-overlap gap, 5.38 ns at ``fast_cold_high`` (5.14 ns with the MOS gate loads of the delay stages), is the closest approach to any limit of the crossings. The row ``clock_gap_cold`` holds this case in CI, ``clock_gap`` at the fast corner with ``at = {temp = -40}``.
