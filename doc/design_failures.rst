@@ -87,7 +87,7 @@ Reset residue of 1.2 mV after drawing
    Port labels placed beyond the ends of the ``pr`` and ``p2d`` tracks lengthened those tracks on one side only, which coupled 4.17 fF from ``pr`` to ``ota_inn`` against 0.80 fF to ``ota_inp``. ``int1_step`` at tt then read 1182 uV of reset residue, against 0.005 uV on the schematic. Labels now sit on existing wire and ``outp`` and ``outn`` share one track, which brought the residue to 49.8 uV.
 
 Charge-injection imbalance of the drawn network
-   With the extracted ``int1_sc`` the ``int1_injection`` bench read a systematic 0.100 mV at every seed (0.0003 mV on the schematic), and one of 12 seeds crossed the row's 0.15 mV. ``p1d`` coupled 46 aF to ``tn`` but 24 aF to ``tp``, and REFN 0.48 fF to ``tn`` against 0.29 fF to ``tp``. The clock and reference lines were rerouted so that each couples to both halves within 8 aF, and the output reset devices got gate contacts at both ends. This brought the reset residue from 49.8 to 4.0 uV at tt, but the injection figure stayed at 0.102 mV nominal and 0.157 mV at seed 2. With every capacitor on ``tp``, ``tn``, ``bp`` and ``bn`` removed from the extraction it falls to 0.022 mV, while no single group of couplings moves it, so the 18 fF of parasitic on the floating bottom plates is the suspect. The row stands in ``signoff/pending``.
+   With the extracted ``int1_sc`` the ``int1_injection`` bench read a systematic 0.100 mV at every seed (0.0003 mV on the schematic), and one of 12 seeds crossed the row's 0.15 mV. ``p1d`` coupled 46 aF to ``tn`` but 24 aF to ``tp``, and REFN 0.48 fF to ``tn`` against 0.29 fF to ``tp``. The clock and reference lines were rerouted so that each couples to both halves within 8 aF, and the output reset devices got gate contacts at both ends. This brought the reset residue from 49.8 to 4.0 uV at tt, but the injection figure stayed at 0.102 mV nominal and 0.157 mV at seed 2. With every capacitor on ``tp``, ``tn``, ``bp`` and ``bn`` removed from the extraction it falls to 0.022 mV, while no single group of couplings moves it, so the 18 fF of parasitic on the floating bottom plates is the suspect. The row stands in ``signoff/pending``. With the MIM loads in the clock generator the 12 seeds give 0.070 to 0.144 mV and the row is met, while the nominal figure stays at 0.102 mV. The margin therefore comes from the mismatch draws, which changed with the netlist, and the bottom plates remain the open cause.
 
 Benches and simulation
 ----------------------

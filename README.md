@@ -66,7 +66,7 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.7 | 240.8 | 240.5 | `int1_step` |
 | first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 4.00 | | | `ota1_offset` |
 | comparator input offset, worst of 12 seeds | at most 30 mV | 9.35 | | | `comparator_offset` |
-| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.157 (missed) | | | `int1_injection` |
+| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.144 | | | `int1_injection` |
 | smallest non-overlap gap | at least 5 ns | 8.99 | 11.61 | 7.46 | `clockgen_check` |
 | smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 5.38 | `clockgen_check` |
 | early to delayed phase | at least 3 ns | 8.90 | 11.51 | 7.40 | `clockgen_check` |
@@ -78,7 +78,7 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
-The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.80 to +9.35 mV. The charge-injection imbalance of the drawn network is 0.081 to 0.157 mV, with a systematic 0.102 mV that the schematic (0.030 mV at most) does not have, so seed 2 misses its bound. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator, run outside CI) shows CHSL at its real length:
+The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.80 to +9.35 mV. The charge-injection imbalance of the drawn network is 0.070 to 0.144 mV (`signoff sim` with the MIM-loaded clock generator), with a systematic 0.102 mV that the schematic (0.030 mV at most) does not have. Before that change the same 12 seeds gave 0.081 to 0.157 mV and seed 2 missed the bound. The nominal figure did not move, so the margin comes from the mismatch draws, which changed with the netlist, and not from the network. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator, run outside CI) shows CHSL at its real length:
 
 | Seed | Raw offset of one half | Raw offset in word counts | Word | Chopped word less the ideal loop's | Error |
 |---|---|---|---|---|---|
