@@ -48,14 +48,14 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active` and `conv_selftest` read the same in those runs. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active` and `conv_selftest` read the same in those runs. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | first OTA DC gain in its integrating load (X) | at least 60 dB | 76.7 | 73.7 | 75.5 | `ota1_loop` |
 | first OTA phase margin, phi2 network (X) | at least 55 deg | 96.5 | 101.8 | 94.8 | `ota1_loop` |
 | second OTA phase margin | at least 55 deg | 89.5 | 89.5 | 89.5 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 169 | 211 | 135 | `int1_step` |
+| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 171 | 215 | 135 | `int1_step` |
 | wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 3.78 | 7.78 | 1.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
 | analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.016 | 0.004 | 0.085 | `powerdown` |
@@ -96,7 +96,7 @@ Figures that the review needs and no row holds, from the same runs except where 
 | first OTA gain at +-0.45 V differential output (dB) (X) | 75.4 | 72.3 | 54.9 | `ota1_loop` |
 | second OTA DC gain (dB) | 46.4 | 46.4 | 45.3 | `ota2_loop` |
 | first OTA noise after decimation, a .noise estimate (uV rms), schematic, from an earlier `signoff sim` run | 7.7 | 8.3 | 8.4 | `ota1_noise` |
-| reset residue at the start of phi2 (uV) (X) | 4.0 | 5.7 | 1.1 | `int1_step` |
+| reset residue at the start of phi2 (uV) (X), `signoff sim` with the MIM-loaded clock generator | 4.4 | 1.5 | 1.2 | `int1_step` |
 
 The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance of the bottom-plate switches in series with Cs1 adds a zero to the feedback network. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors. The crossings of the corners are in `doc/corner_crossings.rst`.
 
