@@ -108,7 +108,7 @@ analog sleep current (uA)  powerdown       0.016  0.004  0.085              0.01
 active power (mW)          active          0.092  0.081  0.105              0.092, 0.081, 0.105
 =========================  ==============  =====  =====  =====  ==========  ======================
 
-``conv_selftest`` gives the words 412 and -248 at every corner, an error of -0.134 % of Vref as before. The wake-up at slow takes one cycle longer, within the 20 us row and the 10 us stretch row. The last three rows of the before column are the CI figures in the README. The fast -40 C column of the gap is ``clockgen_check`` at the fast corner with its cold row, and the crossing ``fast_cold_high`` of ``crossings/crossings.toml`` reads the same 5.38 ns. The planted fault with minimum-length delay stages gives a 2.20 ns gap at tt and still fails the row.
+``conv_selftest`` gives the words 412 and -248 at every corner, an error of -0.134 % of Vref as before, and ``conv_edge`` at tt gives 784 and -784 (-0.97 %). ``int1_step`` settles in 171, 215 and 135 ns with a 240.7, 240.8 and 240.5 mV step. The wake-up at slow takes one cycle longer, within the 20 us row and the 10 us stretch row. The last three rows of the before column are the CI figures in the README. The fast -40 C column of the gap is ``clockgen_check`` at the fast corner with its cold row, and the crossing ``fast_cold_high`` of ``crossings/crossings.toml`` reads the same 5.38 ns. The planted fault with minimum-length delay stages gives a 2.20 ns gap at tt and still fails the row.
 
 Solver settings
 ~~~~~~~~~~~~~~~

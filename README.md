@@ -48,7 +48,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active` and `conv_selftest` read the same in those runs. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
