@@ -12,30 +12,45 @@ Each largest step (20, 50 and 100 ns) is run with both clock forms. A segmented 
 Results
 -------
 
-Schematic with estimated wire loads, ``make window`` at tt on the committed netlists (d_cosim delay 100 ps, sequencer precision 1 ns), two variants at a time while other simulations shared the machine. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
+Schematic of the blocks other than the first integrator, whose core (``ota1``, ``int1_sc``) is simulated from its extracted layout as in every bench, ``make window`` at tt on the committed netlists (d_cosim delay 100 ps, sequencer precision 1 ns), two variants at a time while other simulations shared the machine. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
 
 ======================  =========  =====  ===============  ===============  =================
 Variant                 Completed  CPU s  Accepted points  Rejected points  Newton iterations
 ======================  =========  =====  ===============  ===============  =================
-window_ramp_20n         no         118    17353            6635             178210
-window_ramp_50n         yes        140    20098            7979             106659
-window_ramp_100n        yes        141    19857            7999             106174
-window_segmented_20n    yes        147    23674            7560             108200
-window_segmented_50n    yes        147    22740            7538             106811
-window_segmented_100n   no         127    18827            6284             179988
+window_ramp_20n         yes        149    20789            7805             106084
+window_ramp_50n         no         144    18931            7445             202748
+window_ramp_100n        no         104    13231            5212             142640
+window_segmented_20n    yes        152    23528            7413             107330
+window_segmented_50n    yes        148    22591            7412             106062
+window_segmented_100n   yes        153    22340            7428             105659
 ======================  =========  =====  ===============  ===============  =================
 
-``window_ramp_20n`` stopped at 37.5013 us and ``window_segmented_100n`` at 38.000 us, both with "timestep too small, cause unrecorded". The segmented 20 ns variant is the committed deck cut to 45 cycles. Alone on the machine it took 155 CPU seconds, that is 526 accepted and 168 rejected points and 2,404 Newton iterations a cycle.
+``window_ramp_50n`` stopped at 43.000 us and ``window_ramp_100n`` at 31.000 us, both with "timestep too small, cause unrecorded", both exactly on the first corner of a falling clock edge. The segmented 20 ns variant is the committed deck cut to 45 cycles, 523 accepted and 165 rejected points and 2,385 Newton iterations a cycle. Each run is deterministic: the same deck gives the same counts to the last point when it is run again.
+
+An earlier run of the same target, recorded here before, stopped ``window_ramp_20n`` at 37.5013 us and ``window_segmented_100n`` at 38.000 us, and completed the two ramp variants that stop now. The segmented 100 ns window with the schematic first integrator in place of the extracted one (a scratch configuration without the ``layout`` keys) also completed, with 22768 accepted and 7752 rejected points, so the set of stopping variants moves with small changes of the netlist while the kind of stop stays.
 
 Where the stops are
 -------------------
 
 Every stop seen on this window and on the converter benches falls in one of two places:
 
-- Between 1.3 and 2.2 ns into a single-ramp clock edge, where the pin passes the switching point of the clock gate. This stopped ``conv_full`` at tt at 731.5 us, ``conv_selftest`` at fast at 54.50 us and ``wakeup`` at slow at 37.0017 us, all with single-ramp edges.
-- Exactly on the first corner of a falling clock edge, after a run of largest steps, with the pin at VDD and the logic idle. The 100 ns segmented variant stops there at 38.000 us.
+- Between 1.3 and 2.2 ns into a single-ramp clock edge, where the pin passes the switching point of the clock gate. This stopped ``conv_full`` at tt at 731.5 us, ``conv_selftest`` at fast at 54.50 us and ``wakeup`` at slow at 37.0017 us, all with single-ramp edges, and ``window_ramp_20n`` in the earlier run.
+- Exactly on the first corner of a falling clock edge, which is also where the repeating clock source starts its period, after a run of largest steps, with the pin at VDD and the logic idle. ``window_ramp_50n``, ``window_ramp_100n`` and the earlier ``window_segmented_100n`` stop there.
 
-In both places Newton fails at every step down to the minimum, and no node is named. The ten-segment edges avoid the first kind at 20 ns, because the breakpoints of the segments keep every step across the gate threshold at 0.5 ns.
+The ten-segment edges avoid the first kind at 20 ns, because the breakpoints of the segments keep every step across the gate threshold at 0.5 ns.
+
+What the stop on a corner is
+----------------------------
+
+The stop of ``window_ramp_100n`` at 31.000 us was taken apart with scratch copies of its deck (``build/work/window/x``), run with ngspice in the directory that ``signoff sim`` prepares. None of them is a bench. The results:
+
+- ngspice 45 (``NIiter``) raises the iteration limit of a time point to 100 whatever itl4 says, so the run tries each step until iteration 101. The last point counts 1,212 iterations, twelve attempts of 101: the first step after the corner, then cuts by 8 down to the smallest step, 1e-11 of the largest (1e-18 s at 100 ns). The reported 1.25e-19 s is that smallest step cut once more. Every attempt from the first to the smallest runs to the limit.
+- The Newton iterate is not a number. ``set ngdebug`` prints "non-convergence, node clk is nan" for each failed iteration, but only its first ten messages in a run, and the gmin stepping of the operating point spends all ten. With ``stop when time = 2n``, then ``set ngdebug`` and ``resume``, the run stops at the same 31.000 us and the ten messages come from the first failed iterations after the corner; later iterations are not reported. ngspice records no node for a NaN, which is why the stop reads "cause unrecorded". ``mdump`` after the stop shows NaN in 6,717 entries of the factored matrix. clk is the first node in the matrix that no source fixes, so the message names the first NaN, not necessarily its origin.
+- The last accepted point, 31.000 us, is clean: all 1,124 unknowns (``save all``, written from 30.9 us on) are finite, and every node voltage lies between -0.1 and 1.3 V.
+- ``stop when time = 31u`` halts the run on the corner, which is already a breakpoint, and an unchanged ``resume`` stops again at 31.000 us with the same NaN. This gives a clean comparison from one state. Holding the clock at VDD from there (``alter @vclk[pwl]``) lets the run go on, so the edge is needed. Changing ``rclk`` from 1 kohm to 10 ohm, 100 ohm or 1.1 kohm at that instant lets the run pass the edge and reach 31.3 us each time, so a 10 % change of one element on the pin is enough.
+- The same change from the start of the run does not remove the stops: with ``rclk`` at 50 ohm in ``conv_selftest``, ``make window``'s six variants (run with ``tools/window.py`` into a scratch folder, three at a time while eight other simulations shared the machine) completed except ``window_ramp_50n``, which stopped at 36.000 us, again on a falling corner.
+
+So the stop is a NaN that appears after the corner, with attempts that run to the limit at every step size, from a state whose values are all finite, and it goes away when the clock is held or the pin resistor is changed by 10 % at that instant. Which element first produces the NaN is not known. The elements on the pin are ``rclk``, the gates of ``xgate_p1`` and ``xgate_n1`` in ``clockgen`` (PSP, with internal gate nodes) and the input of the ``adc_bridge``, which loads no matrix entry.
 
 Changes that did not remove the stops
 -------------------------------------
@@ -54,11 +69,25 @@ sequencer precision 1 ps                          segmented 100 ns completes, ra
 100 fF at CLK, segmented 50 ns, 2 ns delay        completes
 200 fF at CLK, ``conv_selftest`` at fast,         stops at 59.50 us, 2.2 ns into a rising edge
 single ramps, 2 ns delay
-transient iteration limit itl4 = 40               the same points and iterations, so the rejected points are
-                                                  rejected for truncation error, not for Newton failures
+transient iteration limit itl4 = 40               the same points and iterations: ngspice raises any limit
+                                                  below 100 to 100, so itl4 = 40 changes nothing
 method=trap, segmented 20 ns                      stops at 12.01 us
 method=trap, single ramp 20 ns                    completes with 344 accepted and 128 rejected points a cycle,
                                                   against 526 and 168 with gear, but not robust (row above)
+KLU in place of SPARSE (``.option klu``),         stops at 36.000 us, on a falling corner
+ramp 100 ns
+``rclk`` 50 ohm in place of 1 kohm, all six       ramp 50 ns stops at 36.000 us on a falling corner, the
+variants                                          other five complete (section above)
+``adc_bridge`` in_low 0.4 vdd, in_high 0.6 vdd,   passes 31.000 us, but the bridge gives X inside the band
+ramp 100 ns to 31.3 us                            instead of keeping its state, Verilog counts 1 to X and
+                                                  X to 0 each as a falling edge, and RST rose again at
+                                                  29.003 us: not a usable input model
+code-model input limiting widened                 passes 31.000 us, but the time points part from the
+(``convstep=100 convabsstep=100``), ramp 100 ns   unchanged run at 2.5 us, so the run says nothing about
+to 31.3 us                                        the stop; not run on the window
+sequencer replaced by a ``d_source`` playing its  passes 31.000 us, but without d_cosim's own step
+recorded output events, with and without the      truncations the time points part from the unchanged run
+``adc_bridge``, ramp 100 ns to 31.3 us            before 30 us, so analog and bridge causes stay unsplit
 ================================================  ==============================================================
 
 

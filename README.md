@@ -116,4 +116,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
 
 The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
 
-A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine). On the 45-cycle window alone on the machine it takes 3.45 CPU seconds, 526 accepted and 168 rejected time points and 2,404 Newton iterations per cycle (`doc/transient_window.rst`). `conv_full` is allowed 118 minutes and sets the length of the whole CI run. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine). On the 45-cycle window (`make window`, two variants at a time with other simulations on the machine) it takes 3.38 CPU seconds, 523 accepted and 165 rejected time points and 2,385 Newton iterations per cycle (`doc/transient_window.rst`). `conv_full` is allowed 118 minutes and sets the length of the whole CI run. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
