@@ -47,10 +47,10 @@ The stop of ``window_ramp_100n`` at 31.000 us was taken apart with scratch copie
 - ngspice 45 (``NIiter``) raises the iteration limit of a time point to 100 whatever itl4 says, so the run tries each step until iteration 101. The last point counts 1,212 iterations, twelve attempts of 101: the first step after the corner, then cuts by 8 down to the smallest step, 1e-11 of the largest (1e-18 s at 100 ns). The reported 1.25e-19 s is that smallest step cut once more. Every attempt from the first to the smallest runs to the limit.
 - The Newton iterate is not a number. ``set ngdebug`` prints "non-convergence, node clk is nan" for each failed iteration, but only its first ten messages in a run, and the gmin stepping of the operating point spends all ten. With ``stop when time = 2n``, then ``set ngdebug`` and ``resume``, the run stops at the same 31.000 us and the ten messages come from the first failed iterations after the corner; later iterations are not reported. ngspice records no node for a NaN, which is why the stop reads "cause unrecorded". ``mdump`` after the stop shows NaN in 6,717 entries of the factored matrix. clk is the first node in the matrix that no source fixes, so the message names the first NaN, not necessarily its origin.
 - The last accepted point, 31.000 us, is clean: all 1,124 unknowns (``save all``, written from 30.9 us on) are finite, and every node voltage lies between -0.1 and 1.3 V.
-- ``stop when time = 31u`` halts the run on the corner, which is already a breakpoint, and an unchanged ``resume`` stops again at 31.000 us with the same NaN. This gives a clean comparison from one state. Holding the clock at VDD from there (``alter @vclk[pwl]``) lets the run go on, so the edge is needed. Changing ``rclk`` from 1 kohm to 10 ohm, 100 ohm or 1.1 kohm at that instant lets the run pass the edge and reach 31.3 us each time, so a 10 % change of one element on the pin is enough.
+- ``stop when time = 31u`` halts the run on the corner, which is already a breakpoint, and an unchanged ``resume`` stops again at 31.000 us with the same NaN. This gives a clean comparison from one state. Holding the clock at VDD from there (``alter @vclk[pwl]``) lets the run go on, so the edge is needed. Changing ``rclk`` from 1 kohm to 10 ohm, 100 ohm or 1.1 kohm at that instant lets the run pass the edge and reach 31.3 us each time, and so does the 2 fF wire estimate at ``request1``, the output of the clock gate, raised to 2.2 fF. Raising the 10 fF load on DRDY, far from the clock, to 11 fF leaves the NaN and the stop as they were. A 10 % change at the clock gate is enough, a change elsewhere is not.
 - The same change from the start of the run does not remove the stops: with ``rclk`` at 50 ohm in ``conv_selftest``, ``make window``'s six variants (run with ``tools/window.py`` into a scratch folder, three at a time while eight other simulations shared the machine) completed except ``window_ramp_50n``, which stopped at 36.000 us, again on a falling corner.
 
-So the stop is a NaN that appears after the corner, with attempts that run to the limit at every step size, from a state whose values are all finite, and it goes away when the clock is held or the pin resistor is changed by 10 % at that instant. Which element first produces the NaN is not known. The elements on the pin are ``rclk``, the gates of ``xgate_p1`` and ``xgate_n1`` in ``clockgen`` (PSP, with internal gate nodes) and the input of the ``adc_bridge``, which loads no matrix entry.
+So the stop is a NaN that appears after the corner, with attempts that run to the limit at every step size, from a state whose values are all finite, and it goes away when the clock is held or an element at the clock gate is changed by 10 % at that instant. The NaN therefore comes from the clock gate at the pin (``xgate_p1``, ``xgate_n1`` and ``request1`` in ``clockgen``), but which device first produces it is not known. The elements on the pin are ``rclk``, the gates of ``xgate_p1`` and ``xgate_n1`` in ``clockgen`` (PSP, with internal gate nodes) and the input of the ``adc_bridge``, which loads no matrix entry.
 
 Changes that did not remove the stops
 -------------------------------------
