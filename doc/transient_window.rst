@@ -88,6 +88,9 @@ to 31.3 us                                        the stop; not run on the windo
 sequencer replaced by a ``d_source`` playing its  passes 31.000 us, but without d_cosim's own step
 recorded output events, with and without the      truncations the time points part from the unchanged run
 ``adc_bridge``, ramp 100 ns to 31.3 us            before 30 us, so analog and bridge causes stay unsplit
+10 fF wire estimate at CLK in ``clockgen``,       ramp 100 ns stops at 34.000 us on a falling corner, ramp
+window (segmented 50 and 100 ns not finished)     50 ns at 14.5012 us, 1.2 ns into a rising edge; ramp and
+                                                  segmented 20 ns complete
 ================================================  ==============================================================
 
 
