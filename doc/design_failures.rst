@@ -108,6 +108,9 @@ Cheaper clock delay chains that overlapped the phases
 MIM delay loads that shortened the cold gap
    MIM capacitors of 6.0 x 6.0 um in place of the eight NMOS gate loads of the four-stage delay chains gave the old 7.51 ns gap at tt but 4.54 ns at ff, 1.32 V and -40 C, against 5.14 ns with the gate loads. A MIM capacitor does not speed up with the transistors, and bcs lowers it by 10 %, so the delay spreads further over corners. The capacitors are 6.8 x 6.8 um, which gives 5.38 ns at that crossing and 11.6 ns at slow (``clockgen_check``, ``signoff sim`` at tt, slow and fast and the crossing ``fast_cold_high``).
 
+Charge tolerance that stopped the full conversion
+   ``chgtol=1e-13`` with KLU cut the 45-cycle window from 521 to 311 accepted points and to 2.28 CPU-seconds a cycle, and ``conv_selftest`` kept its words. ``conv_full`` at tt with the same options (a copy of the deck through ``signoff sim``) stopped at 335.012 us, 12 ns after a falling clock corner, with "timestep too small, trouble with node en", and two of the six window variants stopped as well. The setting was withdrawn, and ``conv_full`` keeps ngspice's chgtol.
+
 Delayed phases both high at wake-up at slow
    ``clockgen_check`` at slow reports one phase overlap with the earlier gate-loaded chains too, so the wake-up overlap that withdrew the two-stage chains is not theirs alone. At the EN edge (4.2556 us) p1d and p2d both stay above half the supply for 1.2 ns and reach 0.80 V with the gate loads, and for 1.0 ns and 0.77 V with the MIM loads (a copy of the bench that measures the overlap). No row judges it, and the cause was not looked into further.
 

@@ -65,12 +65,12 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 11
      - A 45-cycle conversion window stops with "timestep too small" when the largest time step goes from 20 to 100 ns, or when each clock edge is drawn as one 5 ns ramp, so the conversion converges only at one step size.
      - CI can fail once mismatch, extraction or a corner moves the steps
-     - Not fixed. A 2 ns d_cosim delay, a 1 ps sequencer precision, more CLK capacitance and a higher iteration limit each failed to remove the stops, whose cause is open. Every bench keeps ten-segment edges and a 20 ns largest step, and the case stands in ``signoff/pending``.
+     - Not fixed. The stop on a falling clock corner is a Newton iterate that is not a number, from an accepted point whose values are all finite, and a 10 % change at the clock gate on the pin at that instant removes it. A 2 ns d_cosim delay, a 1 ps sequencer precision, more CLK capacitance, a higher iteration limit, KLU, a lower pin resistance, a ``pulse`` clock source and a looser charge tolerance each moved the stops without removing them. Every bench keeps ten-segment edges and a 20 ns largest step, and the case stands in ``signoff/pending``.
      - ``make window`` runs the window at 20, 50 and 100 ns largest step and with single-ramp edges (doc/transient_window.rst).
    * - 12
      - ``conv_full`` cost 3.0 CPU-seconds per 1 MHz cycle (526 accepted and 168 rejected time points and 2,400 Newton iterations a cycle, 89 % in device evaluation), which set CI at 55 minutes on 8 cores.
      - CI can exceed its time on a 2-core machine
-     - Not fixed. Cheaper delay chains in ``clockgen`` overlapped the phases at wake-up, and single-ramp edges cut the accepted points by 11 % only and stop the run. The cost stands in ``signoff/pending`` at 3.36 CPU-seconds per cycle.
+     - Not fixed. Cheaper delay chains in ``clockgen`` overlapped the phases at wake-up, single-ramp edges cut the accepted points by 11 % only and stop the run, trapezoidal integration stopped the window, MIM loads on the delay stages (kept) saved 3 %, and a charge tolerance at ngspice's default floor with KLU stopped ``conv_full``. The cost stands in ``signoff/pending`` at 3.36 CPU-seconds per cycle.
      - CPU-seconds, time points and iterations per cycle are in the README and ``doc/transient_window.rst``; ``.ci/run`` prints the CPU time of its test processes.
    * - 13
      - ``ota1_loop`` loaded ota1 with ideal capacitors, so switch resistance and the drawn network never entered the phase margin.

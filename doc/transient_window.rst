@@ -91,6 +91,12 @@ recorded output events, with and without the      truncations the time points pa
 10 fF wire estimate at CLK in ``clockgen``,       ramp 100 ns stops at 34.000 us on a falling corner, ramp
 window (segmented 50 and 100 ns not finished)     50 ns at 14.5012 us, 1.2 ns into a rising edge; ramp and
                                                   segmented 20 ns complete
+single-ramp clock as a ``pulse`` source with the  ramp 100 ns completes, ramp 50 ns stops at 31.000 us on a
+same 5 ns edges in place of the repeating         falling corner, so the period start of the ``pwl`` source is
+``pwl``, ramp 50 and 100 ns                       not the cause
+``.options klu chgtol=1e-13``, all six variants   ramp 50 ns stops at 34.000 us on a falling corner and
+                                                  segmented 50 ns at 26.0114 us, 11 ns after one; the other
+                                                  four complete
 ================================================  ==============================================================
 
 
@@ -99,7 +105,7 @@ The 2 ns delay has a reason of its own. The logic sees an input only when the an
 Cost
 ----
 
-The cost of a conversion was attacked four times. Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS but overlapped p1d and p2d at wake-up at slow. Single-ramp clock edges cut the accepted points from 526 to 468 a cycle while the rejected points rose to 179, and they stop runs as shown above. Trapezoidal integration (``method=trap`` in the window decks, run with ``signoff sim`` on a configuration that includes the project's) cut the accepted points by a third with single ramps but stopped the segmented window at 12.01 us. These three are withdrawn. The fourth, MIM loads on the four delay stages, is in the design and saves about 3 % of the CPU time.
+The cost of a conversion was attacked five times. Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS but overlapped p1d and p2d at wake-up at slow. Single-ramp clock edges cut the accepted points from 526 to 468 a cycle while the rejected points rose to 179, and they stop runs as shown above. Trapezoidal integration (``method=trap`` in the window decks, run with ``signoff sim`` on a configuration that includes the project's) cut the accepted points by a third with single ramps but stopped the segmented window at 12.01 us. These three are withdrawn. The fourth, MIM loads on the four delay stages, is in the design and saves about 3 % of the CPU time. The fifth, a charge tolerance at ngspice's default floor with KLU, stopped the full conversion and is withdrawn.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
@@ -163,5 +169,10 @@ none (MIM loads)                       4      4.08    521       158       2,270
 KLU halves the factorisation time (12.0 to 6.9 s) and leaves the counts alone, which makes it the one setting that costs no accuracy. It cannot go into the shared ``[spice]`` options, because it breaks ``.noise``.
 
 The floor of the charge tolerance sets most of the steps. ngspice takes the larger of reltol times the device charge and reltol times chgtol as the allowed charge error, so with reltol at 1e-4 every charge under 10 fC is held to 1e-18 C a step, ten times tighter than with ngspice's default reltol of 1e-3. With chgtol at 1e-13 the window needs 40 % fewer accepted points and 32 % fewer iterations, and ``conv_selftest`` at tt gives the same words, 412 and -248. At 1e-12 the window stopped at 3.14 us with "timestep too small". A looser charge tolerance would therefore need every corner and the edge conversions before it could be weighed, and even with KLU it leaves 2.3 CPU seconds a cycle.
+
+Fifth attempt
+~~~~~~~~~~~~~
+
+With reltol at 1e-4, chgtol at 1e-13 gives the same charge floor a step (1e-17 C) as ngspice's defaults, while the relative tolerance stays ten times tighter. ``conv_full`` was run at tt with ``.options klu chgtol=1e-13`` added to a copy of the deck (``signoff sim`` on a configuration that includes the project's, extracted first integrator). It stopped at 335.012 us, 12 ns after a falling clock corner, with "timestep too small, trouble with node en". The same setting stops two of the six window variants (table above). The setting is withdrawn, and the benches keep ngspice's chgtol.
 
 Close to 88 % of the accepted points of a conversion cycle still fall in the 40 ns after its two clock edges. The 1.5 CPU-second aim is out of reach of the device count and of the solver settings that keep the accuracy. The delay chains are the largest single setter of the step, so a chain whose four transitions overlap in time would be the next design to try.
