@@ -17,17 +17,17 @@ Schematic of the blocks other than the first integrator, whose core (``ota1``, `
 ======================  =========  =====  ===============  ===============  =================
 Variant                 Completed  CPU s  Accepted points  Rejected points  Newton iterations
 ======================  =========  =====  ===============  ===============  =================
-window_ramp_20n         yes        149    20789            7805             106084
-window_ramp_50n         no         144    18931            7445             202748
-window_ramp_100n        no         104    13231            5212             142640
-window_segmented_20n    yes        152    23528            7413             107330
-window_segmented_50n    yes        148    22591            7412             106062
-window_segmented_100n   yes        153    22340            7428             105659
+window_ramp_20n         yes        176    20723            7399             100434
+window_ramp_50n         yes        180    19775            7335             99225
+window_ramp_100n        no         134    17508            6540             178962
+window_segmented_20n    yes        152    23441            7076             101989
+window_segmented_50n    no         113    16810            5227             152302
+window_segmented_100n   yes        156    22264            7083             100446
 ======================  =========  =====  ===============  ===============  =================
 
-``window_ramp_50n`` stopped at 43.000 us and ``window_ramp_100n`` at 31.000 us, both with "timestep too small, cause unrecorded", both exactly on the first corner of a falling clock edge. The segmented 20 ns variant is the committed deck cut to 45 cycles, 523 accepted and 165 rejected points and 2,385 Newton iterations a cycle. Each run is deterministic: the same deck gives the same counts to the last point when it is run again.
+``window_ramp_100n`` stopped at 40.5015 us, 1.5 ns into a rising clock edge, and ``window_segmented_50n`` at 34.000 us, exactly on the first corner of a falling clock edge, both with "timestep too small, cause unrecorded". The segmented 20 ns variant is the committed deck cut to 45 cycles, 521 accepted and 157 rejected points and 2,266 Newton iterations a cycle. Each run is deterministic: the same deck gives the same counts to the last point when it is run again.
 
-An earlier run of the same target, recorded here before, stopped ``window_ramp_20n`` at 37.5013 us and ``window_segmented_100n`` at 38.000 us, and completed the two ramp variants that stop now. The segmented 100 ns window with the schematic first integrator in place of the extracted one (a scratch configuration without the ``layout`` keys) also completed, with 22768 accepted and 7752 rejected points, so the set of stopping variants moves with small changes of the netlist while the kind of stop stays.
+Before the MIM loads of the clock delay stages and the supply tracks beside the first integrator's input lines, the same target stopped ``window_ramp_50n`` at 43.000 us and ``window_ramp_100n`` at 31.000 us and completed the other four variants. A run before that stopped ``window_ramp_20n`` at 37.5013 us and ``window_segmented_100n`` at 38.000 us. The segmented 100 ns window with the schematic first integrator in place of the extracted one (a scratch configuration without the ``layout`` keys) also completed, with 22768 accepted and 7752 rejected points, so the set of stopping variants moves with small changes of the netlist while the kind of stop stays.
 
 Where the stops are
 -------------------

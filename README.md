@@ -55,18 +55,18 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | first OTA DC gain in its integrating load (X) | at least 60 dB | 76.7 | 73.7 | 75.5 | `ota1_loop` |
 | first OTA phase margin, phi2 network (X) | at least 55 deg | 96.5 | 101.8 | 94.8 | `ota1_loop` |
 | second OTA phase margin | at least 55 deg | 89.5 | 89.5 | 89.5 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 171 | 215 | 135 | `int1_step` |
+| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 171 | 215 | 136 | `int1_step` |
 | wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 3.78 | 7.78 | 1.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
 | analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.016 | 0.004 | 0.085 | `powerdown` |
 | active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.092 | 0.081 | 0.105 | `active` |
-| full 2 x 512 conversion of +0.25 V, schematic first integrator, before the layout | within +-0.5 % of Vref | -0.0066 | | | `conv_full` |
+| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0043 | | | `conv_full` |
 | self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
 | self-test conversions of +0.48 V and -0.48 V, larger error (X) | within +-3 % of Vref | -0.97 | | | `conv_edge` |
-| first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.7 | 240.8 | 240.5 | `int1_step` |
+| first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.5 | 240.6 | 240.2 | `int1_step` |
 | first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 4.00 | | | `ota1_offset` |
 | comparator input offset, worst of 12 seeds | at most 30 mV | 9.35 | | | `comparator_offset` |
-| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.056 | | | `int1_injection` |
+| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.042 | | | `int1_injection` |
 | smallest non-overlap gap | at least 5 ns | 8.99 | 11.61 | 7.46 | `clockgen_check` |
 | smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 5.38 | `clockgen_check` |
 | early to delayed phase | at least 3 ns | 8.90 | 11.51 | 7.40 | `clockgen_check` |
@@ -78,7 +78,7 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
-The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.80 to +9.35 mV. The charge-injection imbalance of the drawn network is -0.018 to +0.056 mV, with 0.0024 mV at the nominal draw, against 0.030 mV at most on the schematic (`signoff sim signoff/halfcyclechopadc.toml int1_injection --corner tt --samples 12`, extracted, after the input tracks got supply tracks on both sides). The same layout gives 169.3 ns, 240.5 mV and 3.9 uV of reset residue in `int1_step` and the figures of the table in `ota1_loop` at tt (`signoff sim`, extracted). The other figures of the table and the chop-residue run below were taken on the layout before that change. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator, run outside CI) shows CHSL at its real length:
+The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.80 to +9.35 mV. The charge-injection imbalance of the drawn network is -0.030 to +0.042 mV, against 0.030 mV at most on the schematic, since the input tracks got supply tracks on both sides. Before that change the layout gave a systematic 0.102 mV and 0.157 mV at its worst seed. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator before the supply tracks and the MIM delay loads, run outside CI) shows CHSL at its real length:
 
 | Seed | Raw offset of one half | Raw offset in word counts | Word | Chopped word less the ideal loop's | Error |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Figures that the review needs and no row holds, from the same runs except where 
 | first OTA gain at +-0.45 V differential output (dB) (X) | 75.4 | 72.3 | 54.9 | `ota1_loop` |
 | second OTA DC gain (dB) | 46.4 | 46.4 | 45.3 | `ota2_loop` |
 | first OTA noise after decimation, a .noise estimate (uV rms), schematic, from an earlier `signoff sim` run | 7.7 | 8.3 | 8.4 | `ota1_noise` |
-| reset residue at the start of phi2 (uV) (X), `signoff sim` with the MIM-loaded clock generator | 4.4 | 1.5 | 1.2 | `int1_step` |
+| reset residue at the start of phi2 (uV) (X) | 4.5 | 1.6 | 0.86 | `int1_step` |
 
 The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance of the bottom-plate switches in series with Cs1 adds a zero to the feedback network. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors. The crossings of the corners are in `doc/corner_crossings.rst`.
 
@@ -116,4 +116,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
 
 The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
 
-A transistor-level conversion costs 3.36 CPU seconds per 1 MHz cycle, measured on `conv_full` at tt (58.6 CPU minutes for 1,048 cycles, schematic first integrator, other simulations sharing the machine), before the clock generator's delay stages got MIM loads. On the 45-cycle window with the extracted first integrator, the MIM loads take it from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). `conv_full` was not rerun with them. `conv_full` is allowed 118 minutes and sets the length of the whole CI run. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+A transistor-level conversion costs about 3.5 CPU seconds per 1 MHz cycle. In the clean-clone run above `conv_full` took 61.1 minutes for 1,048 cycles at tt with the extracted first integrator, most of it alone on the machine, and gave the word 109,002 (the ideal loop gives 109,012). On the 45-cycle window with the extracted first integrator, the MIM loads of the clock delay stages take the cost from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run, which took 3,704 s on 8 cores with 134 CPU minutes of test processes. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
