@@ -47,7 +47,7 @@ which builds the logic and the layouts and then calls ``signoff sim crossings/cr
 Results
 -------
 
-The figures below are from one run of ``signoff sim crossings/crossings.toml`` with the benches above (``-j 2 --out build/crossings``), on the extracted first integrator and the schematics of the other blocks, with the files of commit 2b94b83 and the uncommitted changes that were in the tree then: ``ota1`` and ``int1_sc`` without their wire estimates (their layouts are extracted), ``int1_step`` starting from power-down and the reworked ``ota1_loop``. ``comparator`` is that of that commit. The rows of ``clockgen_check`` come from a later run of ``signoff sim crossings/crossings.toml clockgen_check`` at each crossing, with the delay stages loaded by MIM capacitors in place of MOS gates, and it repeated the same levels and overlaps. A dash marks a run that gave no value.
+The figures below are from one run of ``make crossings`` (``signoff sim crossings/crossings.toml`` with the benches above, ``-j 2 --out build/crossings``) on the extracted first integrator and the schematics of the other blocks, with the files of commit 5e696f7: the supply tracks beside the first integrator's input lines, the MIM-loaded delay stages of ``clockgen`` and ``int1_step`` with ``rshunt=1e11``.
 
 .. list-table::
    :header-rows: 1
@@ -90,23 +90,23 @@ The figures below are from one run of ``signoff sim crossings/crossings.toml`` w
      - ``ota2_loop``
    * - first integrator settling to 0.1 % (ns)
      - at most 400
-     - 147.8
-     - \-
-     - \-
-     - 190.7
+     - 148.5
+     - 141.1
+     - 136.9
+     - 191.5
      - ``int1_step``
    * - first-integrator step, full-scale input (mV)
      - 235.2 to 244.8
-     - 240.8
-     - \-
-     - \-
-     - 240.9
+     - 240.3
+     - 240.4
+     - 240.7
+     - 240.2
      - ``int1_step``
    * - smallest non-overlap gap (ns)
      - at least 5
      - 9.61
      - 5.38
-     - 9.56
+     - 9.55
      - 8.44
      - ``clockgen_check``
    * - early to delayed phase (ns)
@@ -140,22 +140,22 @@ The figures below are from one run of ``signoff sim crossings/crossings.toml`` w
    * - analog supply current powered down (uA)
      - at most 0.5
      - 0.071
-     - 0.0047
-     - 0.0012
+     - 0.0042
+     - 0.0011
      - 0.011
      - ``powerdown``
    * - sensor pin current with EN low (nA)
      - at most 1
      - 0.064
-     - 0.0086
+     - 0.0080
      - 0.0034
      - 0.012
      - ``powerdown``
    * - reference current with EN low (nA)
      - at most 5
      - 1.14
-     - 0.0025
-     - 0.0042
+     - 0.0024
+     - 0.0043
      - 0.10
      - ``powerdown``
 
@@ -181,12 +181,12 @@ The same runs give these figures, which no row holds.
      - 92.3
      - 85.8
      - 94.6
-     - 90.3
+     - 90.2
      - ``ota1_loop``
    * - common-mode loop phase margin (deg)
-     - 100.1
-     - 91.6
-     - 101.3
+     - 100.0
+     - 91.5
+     - 101.1
      - 97.7
      - ``ota1_loop``
    * - second OTA DC gain (dB)
@@ -196,10 +196,10 @@ The same runs give these figures, which no row holds.
      - 47.3
      - ``ota2_loop``
    * - reset residue at the start of phi2 (uV)
-     - 10.4
-     - \-
-     - \-
-     - 86.9
+     - 0.36
+     - 14.1
+     - 4.1
+     - 3.1
      - ``int1_step``
    * - voltage across the bias resistor (mV)
      - 146.9
@@ -225,12 +225,12 @@ Misses
 
 Every row is met at every crossing. The following were found on the way or lie close to a limit.
 
-In the table above ``int1_step`` has no operating point at ``fast_cold_high`` and ``slow_mos_fast_rc``. Newton iteration, gmin stepping, source stepping and the transient start all failed and left every node at nan. The version that started with EN high failed in the same way. In sleep the nodes behind the power-down headers (``vddo`` of both OTAs, ``vddb`` of the bias, the stacks of the comparator and of the clock drivers) are held only by leakage, and nodesets of those nodes and changes of gmin, abstol, the iteration limits or the solver did not help. The bench now sets ``.option rshunt=1e11``, 100 Gohm from every node to ground. Rerun with ``signoff sim crossings/crossings.toml int1_step --corner CROSSING`` on the extracted first integrator, it settles in 134.0 ns with a 241.4 mV step at ``slow_mos_fast_rc`` and in 140.4 ns with 241.2 mV at ``fast_cold_high``.
+``int1_step`` had no operating point at ``fast_cold_high`` and ``slow_mos_fast_rc`` in the first run of the crossings. Newton iteration, gmin stepping, source stepping and the transient start all failed and left every node at nan, with EN high or low at the start. In sleep the nodes behind the power-down headers (``vddo`` of both OTAs, ``vddb`` of the bias, the stacks of the comparator and of the clock drivers) are held only by leakage, and nodesets of those nodes and changes of gmin, abstol, the iteration limits or the solver did not help. The bench now sets ``.option rshunt=1e11``, 100 Gohm from every node to ground, and runs at every crossing in the table above.
 
-The reset residue of the drawn first integrator reaches 86.9 uV at ``fast_mos_slow_rc``, above the 50 uV that the error budget allows for it. No row holds the residue.
+The reset residue of the drawn first integrator read 86.9 uV at ``fast_mos_slow_rc`` in the first run of the crossings, above the 50 uV that the error budget allows for it. It is now at most 14.1 uV, at ``fast_cold_high``. No row holds the residue.
 
 ``clockgen_check`` finds p1e and p2e above half the supply together for a moment at the EN rising edge at ``slow_mos_fast_rc``, where the smaller of the two peaks at 0.617 V (0.508 V for the delayed phases, 0.524 V with the MOS gate loads of the delay stages). The integrators are held in reset during wake-up, so no conversion sees it.
 
-The first OTA keeps 49.8 dB at +-0.45 V differential output at ``fast_hot_low``, against 54.8 dB at the fast corner. The ideal loop tolerates gains down to about 50 dB, and the first integrator reaches 0.41 V only at the edge of the usable input.
+The first OTA keeps 49.8 dB at +-0.45 V differential output at ``fast_hot_low``, against 54.9 dB at the fast corner. The ideal loop tolerates gains down to about 50 dB, and the first integrator reaches 0.41 V only at the edge of the usable input.
 
 The smallest non-overlap gap, 5.38 ns at ``fast_cold_high`` (5.14 ns with the MOS gate loads of the delay stages), is the closest approach to any limit of the crossings. The row ``clock_gap_cold`` holds this case in CI, ``clock_gap`` at the fast corner with ``at = {temp = -40}``.
