@@ -12,7 +12,7 @@ Each largest step (20, 50 and 100 ns) is run with both clock forms. A segmented 
 Results
 -------
 
-Schematic of the blocks other than the first integrator, whose core (``ota1``, ``int1_sc``) is simulated from its extracted layout as in every bench, ``make window`` at tt on the committed netlists (d_cosim delay 100 ps, sequencer precision 1 ns), two variants at a time while other simulations shared the machine. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
+Schematic of the blocks other than the first integrator, whose core (``ota1``, ``int1_sc``) is simulated from its extracted layout as in every bench, ``make window`` at tt on the netlists of commit 96ec1e6 (d_cosim delay 100 ps, sequencer precision 1 ns), two variants at a time while other simulations shared the machine. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
 
 ======================  =========  =====  ===============  ===============  =================
 Variant                 Completed  CPU s  Accepted points  Rejected points  Newton iterations
