@@ -47,6 +47,10 @@ layout-png: layout
 window: logic
 	$(PYTHON) tools/window.py benches/conv_selftest.sp build/window --cores 2
 
+.PHONY: flow
+flow:
+	sh flow/run.sh
+
 .PHONY: chop-residue
 chop-residue: logic layout
 	signoff sim long/chop_residue.toml conv_full --corner tt --samples 2 -j 3 --out build/chop_residue
