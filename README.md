@@ -48,7 +48,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows of the logic flow come from a `signoff sim` run of `logic_flow` on commit 52c2be5 (`doc/flow.rst`), from the routed and extracted layout. The rows of the behavioural model are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -75,6 +75,8 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
 | sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.23 | 0.04, 0.03 | 0.09, 1.09 | `powerdown` |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
+| sequencer after the OpenROAD flow, routing violations | 0 | 0 | | | `logic_flow` |
+| sequencer worst setup and hold slack over the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.123 | | | `logic_flow` |
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
@@ -102,7 +104,7 @@ The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance 
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -113,6 +115,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
 | `make window` | the 45-cycle conversion window at three largest steps and two clock edge shapes (`doc/transient_window.rst`) |
 | `make chop-residue` | the full conversion at two mismatch seeds, raw half offset and chopped word against the ideal loop |
 | `make crossings` | the shortest bench of each block at the corner crossings (`doc/corner_crossings.rst`) |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its routing violations and slack (`doc/flow.rst`) |
 
 The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
 
