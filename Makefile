@@ -17,7 +17,7 @@ test-units:
 test-logic: logic
 	tests/logic/run.sh
 
-signoff: logic layout
+signoff: logic layout model
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -50,3 +50,27 @@ window: logic
 .PHONY: chop-residue
 chop-residue: logic layout
 	signoff sim long/chop_residue.toml conv_full --corner tt --samples 2 -j 3 --out build/chop_residue
+
+.PHONY: model
+MODEL_SOURCES := model/model_pkg.sv model/int1.sv model/int2.sv logic/sequencer.sv
+VERILATOR_FLAGS := --cc --exe --build --timing -O2 -Wno-fatal -Wno-lint -Wno-style -j 3
+
+build/model/adc_model: $(MODEL_SOURCES) model/adc_model.sv model/main.cpp
+	mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module adc_model -Mdir build/model/adc_model.obj \
+		-CFLAGS '-DVTOP=Vadc_model -DVTOP_HEADER=\"Vadc_model.h\"' \
+		$(MODEL_SOURCES) model/adc_model.sv model/main.cpp -o adc_model
+	cp build/model/adc_model.obj/adc_model $@
+
+build/model/int1_replay: model/model_pkg.sv model/int1.sv model/int1_replay.sv model/main.cpp
+	mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module int1_replay -Mdir build/model/int1_replay.obj \
+		-CFLAGS '-DVTOP=Vint1_replay -DVTOP_HEADER=\"Vint1_replay.h\"' \
+		model/model_pkg.sv model/int1.sv model/int1_replay.sv model/main.cpp -o int1_replay
+	cp build/model/int1_replay.obj/int1_replay $@
+
+model: build/model/adc_model build/model/int1_replay
+
+.PHONY: sndr-sweep
+sndr-sweep: layout model
+	signoff sim long/sndr_sweep.toml model_sweep --corner tt --out build/sndr_sweep

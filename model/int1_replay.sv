@@ -1,0 +1,67 @@
+`timescale 1ns/1ps
+
+module int1_replay;
+    import model_pkg::*;
+
+    localparam real HALF_PERIOD = 500.0;
+
+    logic clk = 1'b1;
+    logic rst = 1'b0;
+    logic y = 1'b0;
+    real  u_v = 0.0;
+    real  v1;
+    bit   noise_on;
+
+    int1 first (.clk, .rst, .y, .u_v, .noise_on, .v1);
+
+    string parameter_path;
+    string stimulus_path;
+    string output_path;
+    int    stimulus;
+    int    out_file;
+    string line;
+    int    cycle;
+    real   level;
+    int    select;
+    int    reset;
+
+    // the transient that this is compared with has no device noise
+    initial begin
+        if (!$value$plusargs("arg1=%s", parameter_path) || !$value$plusargs("arg2=%s", stimulus_path)
+                || !$value$plusargs("arg3=%s", output_path))
+            $fatal(1, "usage: int1_replay PARAMS STIMULUS OUTPUT");
+        load(parameter_path);
+        noise_on = 1'b0;
+        first.setup();
+        stimulus = $fopen(stimulus_path, "r");
+        if (stimulus == 0)
+            $fatal(1, "cannot open %s", stimulus_path);
+        out_file = $fopen(output_path, "w");
+        if (out_file == 0)
+            $fatal(1, "cannot write %s", output_path);
+
+        while (!$feof(stimulus)) begin
+            line = "";
+            void'($fgets(line, stimulus));
+            if (line.len() == 0 || line.getc(0) == "#" || line.getc(0) == "\n")
+                continue;
+            if ($sscanf(line, "%d %f %d %d", cycle, level, select, reset) != 4)
+                $fatal(1, "unreadable stimulus line: %s", line);
+            if (select > 1 || select < 0 || reset > 1 || reset < 0)
+                $fatal(1, "y and rst must be 0 or 1: %s", line);
+
+            // phi1, then phi2
+            rst = reset[0];
+            y = select[0];
+            u_v = level;
+            #1 clk = 1'b0;
+            #(HALF_PERIOD) clk = 1'b1;
+            #(HALF_PERIOD - 1);
+            $fdisplay(out_file, "%0d %.9e", cycle, v1);
+        end
+        $fclose(stimulus);
+        $fclose(out_file);
+        $finish;
+    end
+
+endmodule

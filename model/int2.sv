@@ -1,0 +1,65 @@
+`timescale 1ns/1ps
+
+module int2 (
+    input  logic clk,
+    input  logic rst,
+    input  logic y,
+    input  real  v1,
+    input  bit   noise_on,
+    output real  v2
+);
+    import model_pkg::*;
+
+    real c2;
+    real d2;
+    real sample_noise_v;
+    real residue_v;
+
+    ota_curve    curve;
+    noise_source white;
+
+    task automatic setup();
+        c2 = get("c2");
+        d2 = get("d2");
+        sample_noise_v = get("ktc2_noise_v");
+        residue_v = get_or("int2_reset_residue_v", 0.0);
+        curve = new("ota2");
+        white = new(seed_value(), 3);
+        v2 = 0.0;
+    endtask
+
+    function automatic real settle_final(input real previous, input real charge);
+        real level = previous + charge;
+        real target = previous + curve.error_at(previous) + charge;
+        repeat (6)
+            level = target - (1.0 + c2 + d2) * curve.error_at(level);
+        return level;
+    endfunction
+
+    function automatic real clip(input real level);
+        if (level > curve.swing)
+            return curve.swing;
+        if (level < -curve.swing)
+            return -curve.swing;
+        return level;
+    endfunction
+
+    always @(negedge clk) begin
+        #2;
+        if (rst)
+            v2 = residue_v;
+    end
+
+    // v1 is read before int1 moves in the same phi2, as the delayed loop needs
+    always @(posedge clk) begin
+        real sample;
+        real dac;
+        #1;
+        sample = v1;
+        if (noise_on)
+            sample += sample_noise_v * white.gaussian();
+        dac = y ? VREF : -VREF;
+        v2 = clip(settle_final(v2, c2 * sample - d2 * dac));
+    end
+
+endmodule
