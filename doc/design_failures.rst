@@ -116,3 +116,15 @@ Delayed phases both high at wake-up at slow
 
 Comparator run stopped near its threshold
    In a slow-ramp check of the comparator offset outside the project's benches, seed 6 stopped with "timestep too small" at node ``xcmp.tail`` on a p1e edge, 0.87 mV from the threshold. The ``comparator_offset`` bench finds the offset by bisection of 18 decisions and stopped on none of its 12 seeds.
+
+Behavioural model
+-----------------
+
+Flicker term read at one frequency
+   The first parameter extraction took the OTA1 flicker coefficient from the input-referred ``.noise`` density at 100 Hz less the white floor. Below 1 kHz the density falls as 1 / f in power only above about 1 kHz and close to 1 / f^2 between 10 and 100 Hz, because the leakage current of the off switches is integrated on Ci1 in the analysis. Read at 100 Hz, the coefficient was 8.8e-10 V^2 at the fast corner and ``model_sndr`` gave 77.39 dB against 78. The density is now fitted from 100 Hz to 100 kHz as white + Kf / f + Kc / f^2 and only Kf drives the model's flicker, 3.4e-10 V^2 at fast, which gives 80.79 dB (``signoff sim`` of ``model_sndr`` at fast, before and after).
+
+Crossover from the open-loop ratio
+   The phi2 time constant was first taken from the frequency where vout / vin of ``ota1`` in its network, times Ci1 / (Ci1 + Cs1), falls through 1. That ratio never fell below 13, because at high frequency the input pair's voltage is set by the capacitive divider of the network and not by the OTA. The crossover is now found from the loop gain by voltage and current injection, as ``ota1_loop`` does, and gives 11.3 MHz at tt.
+
+Swing taken where the servo let go
+   The bench servo held the OTA outputs at every level up to 0.9 V differential, where the incremental gain of ``ota1`` had fallen to 5.9, so a swing defined by the servo alone was 0.9 V. The swing now ends where the gain falls under 20 dB as well, 0.85 V for ``ota1`` and 0.80 V for ``ota2`` at tt.

@@ -1,0 +1,217 @@
+Behavioural model
+=================
+
+The behavioural model is the converter in real-number SystemVerilog, built with Verilator 5.046 by ``make model`` into ``build/model/``. Its sequencer is ``logic/sequencer.sv`` itself, instanced unchanged, so the words, the reset, the chop and the DAC force come from the RTL that is synthesised. The two integrators and the comparator are real-number modules whose terms are read at run time from a parameter file, so one build serves every corner and seed. The parameter file is written by ``model/params.py`` from short ngspice decks of the blocks at the corner and seed that signoff sets, with the first integrator's core from its extracted layout.
+
+Structure
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - File
+     - Contents
+   * - ``model/model_pkg.sv``
+     - parameter file reader, seeded Gaussian and flicker generators, OTA error table
+   * - ``model/int1.sv``
+     - first integrator, shared by the full model and ``int1_replay``
+   * - ``model/int2.sv``
+     - second integrator
+   * - ``model/adc_model.sv``
+     - model top: 1 MHz CLK, EN, ST, RST_N, input, comparator, sequencer, word record
+   * - ``model/int1_replay.sv``
+     - first integrator alone, driven from a stimulus file
+   * - ``model/main.cpp``
+     - Verilator main, which passes positional arguments to the model as ``+arg1=``, ``+arg2=`` and so on
+   * - ``model/params.py``
+     - parameter extraction from block simulations
+
+Each cycle follows the transistor circuit. At the falling CLK edge (start of phi1) the sequencer's RST clears both integrators, the input that the sampling capacitors hold is set with CHOP applied, and the comparator decides on v2. The sequencer samples the decision at the rising edge. In phi2 the second integrator takes v1 as it was held through phi1, and then the first integrator integrates, both with the DAC select y or the cycle-0 force. A word is recorded whenever DRDY is asserted.
+
+Equations
+---------
+
+The first integrator solves the charge balance at its virtual ground for the new output. With e(v) the differential input error that holds the OTA output at v,
+
+    v1' + (1 + a1) e(v1') = v1 + e(v1) + a1 (u + vos1 + vinj + n1 - y Vref)
+
+where u is the input as sampled, vos1 the OTA offset, vinj the charge-injection imbalance as an input term, n1 the sampled noise and Vref = 0.6 V. The result is then limited by slewing and single-pole settling over phi2 and clipped at the OTA's swing. The second integrator obeys the same balance with its own error table,
+
+    v2' + (1 + c2 + d2) e2(v2') = v2 + e2(v2) + c2 (v1 + n2) - d2 y Vref
+
+and y = 1 when v2 > vosc, the comparator offset. a1 = Cs1 / Ci1, c2 = Cs2 / Ci2 and d2 = Cd2 / Ci2 are computed from the cap_cmim instances of ``int1_sc`` and ``int2_sc`` in the netlist that is simulated (``$SIGNOFF_NETLIST``), with the kit's area density at the passive corner and its 40 aF/um fringe. The extracted ``int1_sc`` keeps the schematic's net names (``tp``, ``bp``, ``ota_inn``, ``outp``) on its renumbered capacitor instances, and the capacitors are found by their pair of nets.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Parameter
+     - Source
+     - Use
+   * - ``a1``, ``c2``, ``d2``
+     - cap_cmim sizes in ``$SIGNOFF_NETLIST``
+     - loop coefficients
+   * - ``ota1_level_k``, ``ota1_error_k``, ``ota1_swing`` (and ``ota2_``)
+     - each OTA in its phi2 network with bench servos, incremental gain at 10 Hz for differential outputs from -0.9 to +0.9 V in 50 mV steps
+     - error e(v) = integral of dv / A(v) from 0, linear between points and beyond the ends; the swing ends where the gain falls under 20 dB or the servo lets go
+   * - ``ota1_tau_s``
+     - phi2 loop-gain crossover by voltage and current injection, as in ``ota1_loop``
+     - tau = 1 / (2 pi f_c)
+   * - ``ota1_slew_vps``
+     - output current of ``ota1`` with its outputs held at 0.6 V and the input pair overdriven
+     - twice that current over Ci1 in series with Cs1, plus the CMFB capacitors and 10 fF
+   * - ``ota1_noise_v``
+     - ``.noise`` of ``ota1`` and the switches of ``int1_sc`` in phi2, integrated from 10 kHz to 1 GHz, times Ci1 / (Ci1 + Cs1)
+     - Gaussian sample each cycle, an estimate
+   * - ``ota1_flicker_v2``
+     - the same density from 100 Hz to 100 kHz fitted as white + Kf / f + Kc / f^2
+     - 1 / f term Kf, a sum of 13 first-order processes from 0.1 Hz to 100 kHz, an estimate
+   * - ``ktc1_noise_v``, ``ktc2_noise_v``
+     - 2kT / Cs1 of the phi1 sample, and 4kT / Cs2, at the corner's temperature
+     - Gaussian sample each cycle, an estimate
+   * - ``ota1_offset_v``, ``comparator_offset_v``, ``injection_offset_v``
+     - the circuits of ``ota1_offset``, ``comparator_offset`` and ``int1_injection`` at the seed that signoff sets
+     - input offset, comparator threshold, input offset
+   * - ``phase2_s``
+     - 480 ns of phi2
+     - settling time
+   * - ``seed``
+     - ``SIGNOFF_SEED``, or 1 when it is not set
+     - every noise stream
+
+The noise fit leaves out the 1 / f^2 part, because it is the leakage current of the off switches integrated on Ci1 in the ``.noise`` analysis, which the sampled loop sees as a small input current. Fitted at 100 Hz alone, it had raised the flicker term by a factor of 2.6 at the fast corner. Reset residue can be given as ``int1_reset_residue_v`` and ``int2_reset_residue_v`` and is 0 unless set. One run of ``model/params.py`` costs about 75 CPU-seconds.
+
+Command lines
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Effect
+   * - ``python3 model/params.py OUTFILE``
+     - writes the parameters as "name = value" lines, under signoff, and exits non-zero when a deck fails or a figure is missing
+   * - ``build/model/adc_model RUNFILE WORDS``
+     - runs the converter on the parameters in RUNFILE together with ``words``, ``st``, ``input_dc``, ``tone_amplitude``, ``tone_bins``, ``levels`` with ``level_k`` (one DC level a conversion) and ``noise``, and writes "index dout result_a" for every word
+   * - ``build/model/int1_replay PARAMS STIMULUS OUTPUT``
+     - runs the first integrator alone from lines "cycle u_v y rst" and writes "cycle v1_v" after each phi2
+
+``int1_replay`` leaves the noise terms out, because the transient that it is compared with has no device noise. Every file that cannot be opened, every missing parameter and every unreadable line stops the model with a non-zero exit.
+
+Benches
+-------
+
+``benches/model_bench.py`` runs the model under signoff as command benches. Each run extracts its own parameters first, at the corner and seed of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Run and figures
+   * - ``model_sndr``
+     - 2,048 words of a -6 dBFS tone (0.3 V peak) with 211 periods in the record (100.6 Hz). The tone is coherent, so the spectrum is taken without a window and every bin but DC and bin 211 counts as noise and distortion (``tools/spectrum.py``). Prints ``sndr_db`` and the noise estimates.
+   * - ``model_offset``
+     - 32 words at 0 V. ``offset_uv`` is the mean chopped word as an input, ``raw_offset_uv`` the mean input of half A alone.
+   * - ``model_overload``
+     - a conversion at 0.72 V (1.2 times full scale) and then one at +0.25 V, and a lone conversion of +0.25 V, without device noise. ``overload_error_counts`` is the second word less the lone one.
+   * - ``model_sweep``
+     - ``make sndr-sweep`` (``long/sndr_sweep.toml``): ``model_sndr`` at ten amplitudes from -80 to -1 dBFS, at tt
+
+The planted fault ``tests/faults/int1_ci_fifth.patch`` draws Ci1 at the size of Cs1 in ``analog/int1_sc.sp`` and ``layout/int1_sc.py``. Through the extracted netlist the model reads a1 = 1.00, and ``model_sndr`` at tt falls to 28.7 dB (``signoff sim`` on a patched copy), so it is aimed at row ``sndr``.
+
+Results
+-------
+
+The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on the branch's last commit. The noise terms are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - SNDR, -6 dBFS tone (dB)
+     - at least 78
+     - 81.42
+     - 81.64
+     - 80.79
+   * - overload, second word less the lone word (counts)
+     - within +-5
+     - 0
+     - 0
+     - 0
+   * - second word at +0.25 V less the exact 109,013.3 counts
+     -
+     - -13.3
+     - -15.3
+     - -17.3
+   * - white noise after decimation, estimate (uV rms)
+     -
+     - 8.4
+     - 8.5
+     - 9.3
+   * - OTA1 flicker at 1 kHz, input-referred, estimate (nV/rtHz)
+     -
+     - 543
+     - 526
+     - 583
+   * - a1 from the extracted netlist
+     -
+     - 0.20039
+     - 0.20035
+     - 0.20044
+   * - phi2 time constant (ns)
+     -
+     - 14.1
+     - 15.7
+     - 11.9
+   * - OTA1, OTA2 swing (V differential)
+     -
+     - 0.85, 0.80
+     - 0.75, 0.70
+     - 0.80, 0.75
+
+The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.1 dB without the flicker term and 94.8 dB without any noise term (the run files of ``model_sndr`` rerun with ``ota1_flicker_v2 = 0`` and with ``noise = 0``, before the 1 / f^2 fit, when the tt figure was 80.71 dB). The flicker density is about 2.7 times the 200 nV/rtHz of the plan's budget. The lone +0.25 V word lies 13.3 counts under the exact value, close to the 10 counts by which ``conv_full`` on transistors lies under the ideal loop.
+
+SNDR against amplitude
+----------------------
+
+``make sndr-sweep`` at tt (model, extracted first-integrator core, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 86.1 dB at -1 dBFS. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Tone (dBFS)
+     - SNDR (dB)
+   * - -80
+     - 7.7
+   * - -60
+     - 27.6
+   * - -40
+     - 47.5
+   * - -20
+     - 67.5
+   * - -12
+     - 75.5
+   * - -6
+     - 81.5
+   * - -4
+     - 83.4
+   * - -3
+     - 84.4
+   * - -2
+     - 85.4
+   * - -1
+     - 86.1
+
+The run took 205 CPU-seconds, of which about 75 went to the parameter decks.

@@ -30,6 +30,7 @@ Every conversion has two halves of 512 cycles. In half A the input reaches the s
 | `analog/clockgen.sp` | clock generator | CLK gated by EN at the pin, non-overlapping early and delayed phases, drivers held off in power-down |
 | `analog/int1.sp`, `analog/int2.sp`, `analog/adc_top.sp`, `analog/digital.sp` | assemblies | wire estimates between blocks; `digital` runs the sequencer in ngspice through d_cosim and Icarus |
 | `logic/sequencer.sv` | sequencer | wake-up count, halves, CHOP, RST, DAC force, cascade-of-integrators decimator |
+| `model/` | behavioural model | real-number SystemVerilog integrators and comparator around `logic/sequencer.sv`, built with Verilator, and `params.py`, which extracts its parameters from block decks (`doc/behavioural_model.rst`) |
 
 The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = RA - RB in 20-bit two's complement, where each half result is R = sum over k of (M + 1 - k) y[k] with y[0] forced to +1, and the input is Vin = Vref W / (M (M - 1)) with Vref = REFP - REFN and M the half length.
 
@@ -48,7 +49,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows of the behavioural model and the logic flow are not built yet and are listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows of the behavioural model come from `signoff sim` runs of its command benches on the branch that added it, with parameters from the extracted first-integrator core and the other blocks' schematics at each corner (marked M). The logic flow is not built yet and is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -75,6 +76,9 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
 | sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.23 | 0.04, 0.03 | 0.09, 1.09 | `powerdown` |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
+| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 81.42 | 81.64 | 80.79 | `model_sndr` |
+| residual input offset after CHSL, worst of 12 seeds (M) | within +-50 uV | OFFSET12 | | | `model_offset` |
+| word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_overload` |
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
@@ -113,6 +117,8 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
 | `make window` | the 45-cycle conversion window at three largest steps and two clock edge shapes (`doc/transient_window.rst`) |
 | `make chop-residue` | the full conversion at two mismatch seeds, raw half offset and chopped word against the ideal loop |
 | `make crossings` | the shortest bench of each block at the corner crossings (`doc/corner_crossings.rst`) |
+| `make model` | builds the behavioural model and `int1_replay` into `build/model/` with Verilator |
+| `make sndr-sweep` | SNDR against tone amplitude on the model at tt (`doc/behavioural_model.rst`) |
 
 The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
 
