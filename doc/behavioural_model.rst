@@ -215,3 +215,91 @@ SNDR against amplitude
      - 86.1
 
 The run took 205 CPU-seconds, of which about 75 went to the parameter decks.
+
+Offset after CHSL
+-----------------
+
+``model_offset`` at tt over the 12 seeds of the mismatch rows (``signoff sim signoff/halfcyclechopadc.toml model_offset --corner tt``, 15.0 CPU-minutes) takes the OTA, comparator and injection offsets from the transistor decks at each seed. The raw offset of one half follows the OTA offset, and the chopped word leaves at most 4.01 uV against the specification's 50 uV. The mean of 32 words still carries about 3.5 uV rms of noise, which is most of what remains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 22 16 16 16
+
+   * - Seed
+     - OTA1 (uV)
+     - Comparator (uV)
+     - Injection (uV)
+     - Raw half (uV)
+     - Chopped (uV)
+   * - 1
+     - 4001.0
+     - -4333.4
+     - 0.31
+     - 3987.5
+     - -1.86
+   * - 2
+     - -3959.1
+     - -5674.1
+     - -30.13
+     - -4010.4
+     - -0.43
+   * - 3
+     - -3010.9
+     - 8464.2
+     - -4.12
+     - -3008.8
+     - -1.00
+   * - 4
+     - 1194.1
+     - -1211.0
+     - -1.60
+     - 1156.4
+     - -2.58
+   * - 5
+     - -3415.4
+     - 7756.2
+     - 1.68
+     - -3410.4
+     - 0.00
+   * - 6
+     - -1506.8
+     - 8117.5
+     - -27.68
+     - -1502.4
+     - -1.15
+   * - 7
+     - -1488.8
+     - -6805.0
+     - 4.05
+     - -1538.5
+     - 1.29
+   * - 8
+     - -1207.3
+     - -2783.5
+     - 41.82
+     - -1191.1
+     - 1.29
+   * - 9
+     - -592.6
+     - 1888.3
+     - -5.90
+     - -573.9
+     - -1.86
+   * - 10
+     - 3926.7
+     - -4275.2
+     - 15.87
+     - 3860.2
+     - -1.86
+   * - 11
+     - 1133.8
+     - 4809.9
+     - 21.26
+     - 1076.1
+     - -4.01
+   * - 12
+     - -1688.9
+     - 9347.1
+     - -20.51
+     - -1695.0
+     - 1.43

@@ -49,7 +49,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows of the behavioural model come from `signoff sim` runs of its command benches on the branch that added it, with parameters from the extracted first-integrator core and the other blocks' schematics at each corner (marked M). The logic flow is not built yet and is listed in `signoff/pending`.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows marked M come from the behavioural model of commit 0b8fa2a, through `signoff sim` runs of `model_sndr`, `model_offset` (12 seeds at tt) and `model_overload`, whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The logic flow is not built yet and is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.23 | 0.04, 0.03 | 0.09, 1.09 | `powerdown` |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
 | peak SNDR, -6 dBFS tone (M) | at least 78 dB | 81.42 | 81.64 | 80.79 | `model_sndr` |
-| residual input offset after CHSL, worst of 12 seeds (M) | within +-50 uV | OFFSET12 | | | `model_offset` |
+| residual input offset after CHSL, worst of 12 seeds (M) | within +-50 uV | -4.01 | | | `model_offset` |
 | word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_overload` |
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
