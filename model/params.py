@@ -9,9 +9,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
-VREF = 0.6
 
-# phi2 from p2e to the next p1 edge, less the non-overlap gaps (README, clockgen_check)
+# noise seed of runs without a mismatch sample
+DEFAULT_SEED = 1
+
+# phi2 after the non-overlap gaps
 PHASE2_S = 480e-9
 
 # cap_cmim area density for each passive corner, and its fringe per metre of edge
@@ -137,15 +139,14 @@ def table(path, columns):
     rows = []
     with open(path) as data:
         for line in data:
-            fields = line.split()
-            if not fields:
+            if not line.strip() or line.startswith("#"):
                 continue
             try:
-                values = [float(field) for field in fields]
+                values = [float(field) for field in line.split()]
             except ValueError:
-                continue
-            if len(values) < columns:
-                raise ParameterError(f"{path}: short row {line.strip()}")
+                raise ParameterError(f"{path}: unreadable row {line.strip()}")
+            if len(values) < columns or not all(math.isfinite(value) for value in values):
+                raise ParameterError(f"{path}: bad row {line.strip()}")
             rows.append(values)
     if not rows:
         raise ParameterError(f"{path} holds no data")
@@ -230,17 +231,24 @@ lin in_r inn 1e12
 .ends
 """
 
-OTA_SUPPLIES = """
+SUPPLIES = """
 vsup vdda 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 1k
 venb enb_source 0 0
 renb enb_source enb 1k
+"""
+
+OTA1_INSTANCE = """
 vtarget1 target1 0 0
-vtarget2 target2 0 0
 xa en enb vdda target1 ota1_copy
+.nodeset v(xa.vbp)=0.7 v(xa.xbias.kick)=0
+"""
+
+OTA2_INSTANCE = """
+vtarget2 target2 0 0
 xb en enb vdda target2 ota2_copy
-.nodeset v(xa.vbp)=0.7 v(xb.vbp)=0.7 v(xa.xbias.kick)=0 v(xb.xbias.kick)=0
+.nodeset v(xb.vbp)=0.7 v(xb.xbias.kick)=0
 """
 
 
@@ -295,17 +303,12 @@ echo "levels_done = 1"
 .endc
 .end
 """
-    return OTA1_COPY + OTA2_COPY + OTA_SUPPLIES + control
+    return OTA1_COPY + OTA2_COPY + SUPPLIES + OTA1_INSTANCE + OTA2_INSTANCE + control
 
 
 def slew_deck():
     # outputs held at the 0.6 V common mode while the input pair is overdriven both ways
-    return """
-vsup vdda 0 {vdd}
-ven en_source 0 {vdd}
-ren en_source en 1k
-venb enb_source 0 0
-renb enb_source enb 1k
+    return SUPPLIES + """
 xbias en enb vbp vbpc vbnc vbn vdda 0 bias
 xota inp inn outp outn cmc vbp vbpc vbnc enb vdda 0 ota1
 vinp inp_source 0 0.5
@@ -329,8 +332,7 @@ echo "slew_current_a = $&slew_current_a"
 
 def noise_deck():
     # phi2 network, so the switches of int1_sc add their own thermal noise to the ota's
-    return OTA1_COPY + OTA_SUPPLIES.replace("xb en enb vdda target2 ota2_copy", "").replace(
-        " v(xb.vbp)=0.7", "").replace(" v(xb.xbias.kick)=0", "") + """
+    return OTA1_COPY + SUPPLIES + OTA1_INSTANCE + """
 .control
 set num_threads=1
 set wr_singlescale
@@ -443,7 +445,7 @@ def extract(out_path):
     os.makedirs(folder, exist_ok=True)
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
-    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    seed = os.environ.get("SIGNOFF_SEED") or str(DEFAULT_SEED)
     with open(netlist) as source:
         values = loop_coefficients(source.read(), env["SIGNOFF_CAP"])
     values["seed"] = int(seed)

@@ -111,3 +111,18 @@ def test_figures_missing_or_garbled_fail():
         params.figures("a_mv = nan\n", ["a_mv"], "deck")
     with pytest.raises(ParameterError):
         params.figures("a_mv = 1.5x\n", ["a_mv"], "deck")
+
+
+def test_table_garbled_or_empty_fails(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text("# level out1 gain1\n0 0 6845.1\n0.05 0.05 6839.5\n")
+    assert params.table(str(path), 3)[1] == [0.05, 0.05, 6839.5]
+    path.write_text("# level out1 gain1\n0 0 68x45.1\n")
+    with pytest.raises(ParameterError):
+        params.table(str(path), 3)
+    path.write_text("# level out1 gain1\n0 0\n")
+    with pytest.raises(ParameterError):
+        params.table(str(path), 3)
+    path.write_text("# level out1 gain1\n")
+    with pytest.raises(ParameterError):
+        params.table(str(path), 3)
