@@ -106,7 +106,7 @@ The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance 
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator 5 with a C++ compiler that has coroutines (for the model), Python 3 with pytest, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
