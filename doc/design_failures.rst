@@ -114,5 +114,8 @@ Charge tolerance that stopped the full conversion
 Delayed phases both high at wake-up at slow
    ``clockgen_check`` at slow reports one phase overlap with the earlier gate-loaded chains too, so the wake-up overlap that withdrew the two-stage chains is not theirs alone. At the EN edge (4.2556 us) p1d and p2d both stay above half the supply for 1.2 ns and reach 0.80 V with the gate loads, and for 1.0 ns and 0.77 V with the MIM loads (a copy of the bench that measures the overlap). No row judges it, and the cause was not looked into further.
 
+Agreement samples taken in the wrong phase
+   The first ``int1_agree`` runs at tt, slow and fast expected early phase 1 to fall in the first half of each cycle, but it falls 503 ns into the cycle, 3 ns after CLK rises, and the sampler stopped at cycle 0. The sampler now accepts a fall within the first three quarters of the cycle and still fails on a missing phase. In the same runs the bench's script went on to the model after the failed sampler, because the ``bash -e`` of the command does not reach a script started from it. The script sets ``-e`` and ``pipefail`` itself.
+
 Comparator run stopped near its threshold
    In a slow-ramp check of the comparator offset outside the project's benches, seed 6 stopped with "timestep too small" at node ``xcmp.tail`` on a p1e edge, 0.87 mV from the threshold. The ``comparator_offset`` bench finds the offset by bisection of 18 decisions and stopped on none of its 12 seeds.

@@ -1,0 +1,80 @@
+First-integrator agreement
+==========================
+
+The ``int1_agree`` bench holds the behavioural model's first integrator against the transistor circuit. Both are driven by the same input and the same recorded feedback bitstream for 200 cycles, and their outputs are compared as the second integrator samples them. The row ``agreement`` allows at most 5 mV rms of difference at every corner.
+
+Transistor side
+---------------
+
+``benches/int1_agree.sp`` holds ``int1`` (``ota1`` and ``int1_sc``, extracted), loaded by ``int2`` as in the converter, with ``bias`` and ``clockgen`` on transistors. The comparator and the sequencer are left out, and their outputs come from the recorded stimulus instead:
+
+=====================  ========================================================================
+Signal                 Source
+=====================  ========================================================================
+INP, INN               recorded pin levels through 1 kohm, moved in phi2 with 20 ns edges
+REFP, REFN, CLK, EN    as in ``int1_step``: 1 kohm per pin, ten-segment 5 ns clock edges
+rst, chop              recorded levels through 1 kohm and ``sg13g2_buf_2``, as in ``digital``
+dp, dpb, dn, dnb       recorded decision through 1 kohm, ``sg13g2_buf_2``, ``sg13g2_inv_1``, and
+                       ``sg13g2_nand2_2`` with ``sg13g2_inv_2`` gated by p2d, as in ``comparator``
+=====================  ========================================================================
+
+The reset and chop levels move in the phi2 ahead of the cycle that they belong to, where they gate no phase, and the decision moves 200 ns into phi1 of its own cycle, while p2d holds the DAC selects off. EN rises at 2.2 us and cycle 0 starts on the falling clock edge at 23 us, after the sequencer's 20 wake-up cycles, which hold the reset and a +1 decision.
+
+The output of cycle n is read 2 ns before early phase 1 falls in cycle n + 1, where the bottom plates of ``int2_sc`` open. It is the output after the phi2 of cycle n. The outputs are shorted in phi1 of a reset cycle, so the cycle ahead of a reset reads the reset level. ``tools/int1_samples.py`` takes these samples from the deck's trace and fails if a phase 1 is missing or falls outside its cycle.
+
+Stimulus
+--------
+
+``tools/agree_stimulus.py`` writes ``tests/cases/int1_agree_stimulus.txt`` (the replay table) and ``tests/cases/int1_agree_sources.sp`` (the pin sources of the deck), and a test checks that the committed files are exactly what it writes. The pin input is 0.48 V cos(2 pi n / 160), the edge of the usable range. Cycles 0 and 100 are reset cycles with +1 forced, the input is straight in cycles 0 to 99 and crossed from cycle 100 on, and the decisions come from the ideal loop (``tools/ideal_loop.py``). In the ideal loop this takes the first integrator from -0.32 to +0.41 V.
+
+Each line of the replay table reads ``cycle u_v y rst``, with u_v the differential input that the sampling capacitors see (crossed in the second half), y 1 for +1 and 0 for -1, and rst 1 in a reset cycle.
+
+Comparison
+----------
+
+``benches/int1_agree.sh`` is the bench's command. It runs the deck with the corner's header and netlist, ``python3 model/params.py params.txt``, ``build/model/int1_replay params.txt stimulus.txt model.txt`` and ``tools/agree.py``. It fails before the transistor run if the model is not built. ``tools/agree.py`` fails on a missing, extra, repeated or unreadable cycle in either file, and on a transistor output under 55 mV rms, a third of what the stimulus gives.
+
+================  ============================================================
+Figure            Meaning
+================  ============================================================
+rms_mv            rms of model less transistor over the 200 cycles
+max_mv            largest difference
+worst_cycle       cycle of the largest difference
+swing_mv          rms of the transistor output
+model_swing_mv    rms of the model output
+transistor_cpu_s  ngspice's analysis time of the transistor run
+================  ============================================================
+
+Results
+-------
+
+The runs below are ``signoff sim signoff/halfcyclechopadc.toml int1_agree --corner CORNER`` at tt, slow and fast, with ``ota1`` and ``int1_sc`` extracted and the other blocks as schematics, one ngspice thread each and three at a time. The model was not built in that checkout, so a replay of the ideal loop (``first_samples`` in ``tools/ideal_loop.py`` with a1 = 1/5 and Vref = 0.6 V) stood in for ``model/params.py`` and ``build/model/int1_replay``. The figures therefore measure the transistor first integrator against the ideal loop, and the row stays pending until the model runs in the bench.
+
+=======  ======  ======  ========  ================  =====  ===============  ===============
+Corner   rms mV  max mV  swing mV  range mV          CPU s  Accepted points  Rejected points
+=======  ======  ======  ========  ================  =====  ===============  ===============
+tt       0.550   1.52    164.2     -324.5 to 409.1   572    115,575          34,152
+slow     0.510   1.50    164.1     -324.4 to 408.9   613    121,662          35,768
+fast     0.613   1.72    164.2     -324.5 to 409.1   565    111,556          32,544
+=======  ======  ======  ========  ================  =====  ===============  ===============
+
+Sampled outputs in mV:
+
+=====  ======  ======  ======  ==========
+Cycle  tt      slow    fast    Ideal loop
+=====  ======  ======  ======  ==========
+0      -24.07  -24.06  -24.07  -24.00
+1      192.61  192.52  192.69  191.92
+2      409.05  408.87  409.14  407.62
+50     8.36    8.24    8.40    7.88
+98     -255.68 -255.64 -255.64 -255.96
+99     0.00    0.00    0.00    0.00
+100    -52.28  -52.27  -52.30  -52.12
+101    133.53  133.47  133.59  133.04
+150    -203.48 -203.43 -203.47 -203.42
+199    -57.72  -57.68  -57.56  -58.76
+=====  ======  ======  ======  ==========
+
+The transistor steps are about 0.35 % larger than those of a1 = 1/5, close to the drawn ratio of 0.2009 (``int1_sc_ratio``), and the difference builds up within each half to 1.5 to 1.7 mV at cycle 196. Cycle 99, ahead of the second reset, reads under 0.01 uV at every corner, because the reset switches short the outputs while ``int2_sc`` samples them.
+
+The transistor run costs 565 to 613 CPU seconds for 224 simulated cycles, 2.5 to 2.7 seconds a cycle, at about 516 accepted and 152 rejected points a cycle. That is nearly the point count of the whole converter on the transient window (521 and 157), so the clock and switch edges of the first integrator and the clock generator set the step count, and the rest of the converter adds about a third to the cost of each point.

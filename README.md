@@ -98,6 +98,8 @@ Figures that the review needs and no row holds, from the same runs except where 
 | first OTA noise after decimation, a .noise estimate (uV rms), schematic, from an earlier `signoff sim` run | 7.7 | 8.3 | 8.4 | `ota1_noise` |
 | reset residue at the start of phi2 (uV) (X) | 4.5 | 1.6 | 0.86 | `int1_step` |
 
+The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). Its row waits for the model. With the ideal loop in place of the model, the transistor outputs lie 0.55, 0.51 and 0.61 mV rms from it at tt, slow and fast (`signoff sim` runs), with a swing of 164 mV rms and 9.5 to 10.2 CPU minutes a run.
+
 The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance of the bottom-plate switches in series with Cs1 adds a zero to the feedback network. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors. The crossings of the corners are in `doc/corner_crossings.rst`.
 
 ## Running it
