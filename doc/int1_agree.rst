@@ -60,21 +60,31 @@ fast     0.613   1.72    164.2     -324.5 to 409.1   565    111,556          32,
 
 Sampled outputs in mV:
 
-=====  ======  ======  ======  ==========
-Cycle  tt      slow    fast    Ideal loop
-=====  ======  ======  ======  ==========
-0      -24.07  -24.06  -24.07  -24.00
-1      192.61  192.52  192.69  191.92
-2      409.05  408.87  409.14  407.62
-50     8.36    8.24    8.40    7.88
-98     -255.68 -255.64 -255.64 -255.96
-99     0.00    0.00    0.00    0.00
-100    -52.28  -52.27  -52.30  -52.12
-101    133.53  133.47  133.59  133.04
-150    -203.48 -203.43 -203.47 -203.42
-199    -57.72  -57.68  -57.56  -58.76
-=====  ======  ======  ======  ==========
+=====  =======  =======  =======  ==========
+Cycle  tt       slow     fast     Ideal loop
+=====  =======  =======  =======  ==========
+0      -24.07   -24.06   -24.07   -24.00
+1      192.61   192.52   192.69   191.92
+2      409.05   408.87   409.14   407.62
+50     8.36     8.24     8.40     7.88
+98     -255.68  -255.64  -255.64  -255.96
+99     0.00     0.00     0.00     0.00
+100    -52.28   -52.27   -52.30   -52.12
+101    133.53   133.47   133.59   133.04
+150    -203.48  -203.43  -203.47  -203.42
+199    -57.72   -57.68   -57.56   -58.76
+=====  =======  =======  =======  ==========
 
-The transistor steps are about 0.35 % larger than those of a1 = 1/5, close to the drawn ratio of 0.2009 (``int1_sc_ratio``), and the difference builds up within each half to 1.5 to 1.7 mV at cycle 196. Cycle 99, ahead of the second reset, reads under 0.01 uV at every corner, because the reset switches short the outputs while ``int2_sc`` samples them.
+The transistor steps are about 0.35 % larger than those of a1 = 1/5, and the difference builds up within each half to 1.5 to 1.7 mV at cycle 196. A least-squares line through the transistor steps against u_v - y Vref, over the 197 cycles that neither start nor end at a reset (fitted by hand on the samples of these runs), gives:
+
+=======  =======  ================  =====================  ===================
+Corner   a1       Step at u_v = 0   Referred to the input  Largest step error
+=======  =======  ================  =====================  ===================
+tt       0.20069  12.1 uV           60 uV                  17 uV
+slow     0.20061  11.8 uV           59 uV                  22 uV
+fast     0.20076  13.6 uV           68 uV                  90 uV
+=======  =======  ================  =====================  ===================
+
+The drawn ratio is 0.2009 (``int1_sc_ratio``), and the OTA's finite gain takes a little of it back. Because the bitstream is recorded and not decided by the circuit, nothing pulls the two integrators back together, so a difference in a1 or in the input-referred offset adds up over a half. For example, 0.1 mV of input-referred offset between model and transistor grows to 2 mV by the end of a 100-cycle half. Cycle 99, ahead of the second reset, reads under 0.01 uV at every corner, because the reset switches short the outputs while ``int2_sc`` samples them.
 
 The transistor run costs 565 to 613 CPU seconds for 224 simulated cycles, 2.5 to 2.7 seconds a cycle, at about 516 accepted and 152 rejected points a cycle. That is nearly the point count of the whole converter on the transient window (521 and 157), so the clock and switch edges of the first integrator and the clock generator set the step count, and the rest of the converter adds about a third to the cost of each point.
