@@ -78,3 +78,10 @@ model: build/model/adc_model build/model/int1_replay
 .PHONY: sndr-sweep
 sndr-sweep: layout model
 	signoff sim long/sndr_sweep.toml model_sweep --corner tt --out build/sndr_sweep
+
+# model parameters of the logic testbench, from a typical-corner run of the model bench
+.PHONY: logic-params
+logic-params: layout model
+	signoff sim signoff/halfcyclechopadc.toml model_sndr --corner tt --out build/logic_params
+	{ echo "# written by model/params.py in a signoff sim run of model_sndr at tt (make logic-params); the logic testbench's model parameters"; \
+	  cat build/logic_params/spec/model_sndr/tt/params.txt; } > tests/cases/model_params_tt.txt

@@ -24,6 +24,8 @@ module int1_replay;
     real   level;
     int    select;
     int    reset;
+    int    previous_cycle;
+    bit    written = 1'b0;
 
     // the transient that this is compared with has no device noise
     initial begin
@@ -51,14 +53,23 @@ module int1_replay;
                 $fatal(1, "y and rst must be 0 or 1: %s", line);
 
             // phi1, then phi2
+            // The second integrator samples v1 at the end of the next phi1, after
+            // a reset of that cycle has shorted the outputs, so each value is
+            // written one phi1 late.
             rst = reset[0];
             y = select[0];
             u_v = level;
             #1 clk = 1'b0;
-            #(HALF_PERIOD) clk = 1'b1;
+            #3;
+            if (written)
+                $fdisplay(out_file, "%0d %.9e", previous_cycle, v1);
+            #(HALF_PERIOD - 3) clk = 1'b1;
             #(HALF_PERIOD - 1);
-            $fdisplay(out_file, "%0d %.9e", cycle, v1);
+            previous_cycle = cycle;
+            written = 1'b1;
         end
+        if (written)
+            $fdisplay(out_file, "%0d %.9e", previous_cycle, v1);
         $fclose(stimulus);
         $fclose(out_file);
         $finish;

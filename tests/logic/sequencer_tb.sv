@@ -3,9 +3,6 @@
 module sequencer_tb;
 
     localparam real HALF_PERIOD = 500.0;
-    localparam real A1 = 1.0 / 5.0;
-    localparam real C2 = 1.0 / 3.0;
-    localparam real D2 = 2.0 / 15.0;
     localparam real VREF = 0.6;
     localparam int  WAKE_CYCLES = 20;
 
@@ -21,24 +18,6 @@ module sequencer_tb;
 
     `include "checks.svh"
 
-    // ideal half conversion
-    real residue;
-
-    function automatic int ideal_half(input real u, input int m);
-        real v1 = 0.0;
-        real v2 = 0.0;
-        int  r = 0;
-        int  yk;
-        for (int k = 0; k < m; k++) begin
-            yk = (k == 0 || v2 > 0.0) ? 1 : -1;
-            r += (m + 1 - k) * yk;
-            v2 = v2 + C2 * v1 - D2 * yk;
-            v1 = v1 + A1 * (u - yk);
-        end
-        residue = v2;
-        return r;
-    endfunction
-
     // clock, stoppable in either state
     bit clock_on = 1'b0;
 
@@ -48,33 +27,43 @@ module sequencer_tb;
             clk = ~clk;
     end
 
-    // modulator stand-in
-    // y is only valid from early phi1 until shortly after the rising edge, so
-    // a decision taken at any other time reads a corrupted bit.
-    real u_in = 0.0;
-    real v1 = 0.0;
-    real v2 = 0.0;
-    bit  comparator = 1'b0;
+    // behavioural model around the sequencer
+    // The model runs without its noise terms, so that every word is exactly
+    // repeatable, and y is only valid from early phi1 until shortly after the
+    // rising edge, so a decision taken at any other time reads a corrupted bit.
+    real  u_in = 0.0;
+    real  u_v = 0.0;
+    real  v1, v2;
+    real  a1, c2, comparator_offset_v;
+    bit   noise_on = 1'b0;
+    bit   comparator = 1'b0;
+    logic dac_select;
+
+    assign dac_select = dac_force | comparator;
+
+    int1 first (.clk, .rst, .y(dac_select), .u_v, .noise_on, .v1);
+    int2 second (.clk, .rst, .y(dac_select), .v1, .noise_on, .v2);
+
+    initial begin
+        string parameter_path;
+        if (!$value$plusargs("params=%s", parameter_path))
+            $fatal(1, "no +params=FILE given");
+        model_pkg::load(parameter_path);
+        a1 = model_pkg::get("a1");
+        c2 = model_pkg::get("c2");
+        comparator_offset_v = model_pkg::get("comparator_offset_v");
+        first.setup();
+        second.setup();
+    end
 
     always @(negedge clk) begin
-        #1;
-        if (rst) begin
-            v1 = 0.0;
-            v2 = 0.0;
-        end
-        comparator = (v2 > 0.0);
-        #99 y = comparator;
+        #1 u_v = VREF * (chop ? -u_in : u_in);
+        #2 comparator = (v2 > comparator_offset_v);
+        #97 y = comparator;
     end
 
     always @(posedge clk) begin
-        real u;
-        real dac;
-        #1;
-        u = chop ? -u_in : u_in;
-        dac = (dac_force || comparator) ? 1.0 : -1.0;
-        v2 = v2 + C2 * v1 - D2 * dac;
-        v1 = v1 + A1 * (u - dac);
-        #49 y = ~comparator;
+        #50 y = ~comparator;
     end
 
     // expected schedule
@@ -90,6 +79,7 @@ module sequencer_tb;
     int  result_b_seen = 0;
     bit  pending_word = 1'b0;
     int  expected_word = 0;
+    int  result_a_value = 0;
     real word_u = 0.0;
     int  word_m = 0;
     real worst_error = 0.0;
@@ -139,26 +129,37 @@ module sequencer_tb;
     end
 
     // half results, read just before the edge that ends each half
+    // A half gives R = u M (M - 1) / 2 - v2[M] / (a1 c2), and both halves and
+    // words are held to one quantization step of the word, 2 / (a1 c2) counts,
+    // which leaves room for the model's finite gain.
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic real half_error(input int result, input real u, input int m);
+        return result - u * m * (m - 1) / 2.0;
+    endfunction
+
     always @(posedge clk) begin
-        int position;
-        int expected;
+        int  position;
+        real error;
         #250;
         position = n - conversion_start;
         if (n >= WAKE_CYCLES && (position % conversion_m) == conversion_m - 1) begin
             if (position < conversion_m) begin
-                expected = ideal_half(conversion_u, conversion_m);
-                check(dut.result == expected,
-                      $sformatf("RA %0d, expected %0d (u %f, M %0d)", dut.result, expected, conversion_u, conversion_m));
-                check(residue > -1.0 && residue < 1.0 &&
-                      $abs(conversion_u * conversion_m * (conversion_m - 1) / 2.0 - expected - residue / (A1 * C2)) < 1e-6,
-                      $sformatf("ideal half identity (u %f, M %0d)", conversion_u, conversion_m));
+                error = half_error(dut.result, conversion_u, conversion_m);
+                check(magnitude(error) <= 2.0 / (a1 * c2),
+                      $sformatf("RA %0d is %.1f counts from the result equation (u %f, M %0d)",
+                                dut.result, error, conversion_u, conversion_m));
                 result_a_seen++;
+                result_a_value = dut.result;
             end else begin
-                expected = ideal_half(-conversion_u, conversion_m);
-                check(dut.result == expected,
-                      $sformatf("RB %0d, expected %0d (u %f, M %0d)", dut.result, expected, -conversion_u, conversion_m));
+                error = half_error(dut.result, -conversion_u, conversion_m);
+                check(magnitude(error) <= 2.0 / (a1 * c2),
+                      $sformatf("RB %0d is %.1f counts from the result equation (u %f, M %0d)",
+                                dut.result, error, -conversion_u, conversion_m));
                 result_b_seen++;
-                expected_word = ideal_half(conversion_u, conversion_m) - expected;
+                expected_word = result_a_value - dut.result;
                 word_u = conversion_u;
                 word_m = conversion_m;
                 pending_word = 1'b1;
@@ -178,8 +179,8 @@ module sequencer_tb;
         pending_word = 1'b0;
         check($signed(dout) == expected_word,
               $sformatf("word %0d, expected %0d (u %f, M %0d)", $signed(dout), expected_word, word_u, word_m));
-        step = 2.0 * VREF / (A1 * C2 * word_m * (word_m - 1.0));
-        error = $abs(VREF * $signed(dout) / (word_m * (word_m - 1.0)) - VREF * word_u) / step;
+        step = 2.0 * VREF / (a1 * c2 * word_m * (word_m - 1.0));
+        error = magnitude(VREF * $signed(dout) / (word_m * (word_m - 1.0)) - VREF * word_u) / step;
         if (error > worst_error)
             worst_error = error;
         check(error <= 1.0, $sformatf("word %0d is %f steps from u %f", $signed(dout), error, word_u));
