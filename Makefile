@@ -85,3 +85,17 @@ logic-params: layout model
 	signoff sim signoff/halfcyclechopadc.toml model_sndr --corner tt --out build/logic_params
 	{ echo "# written by model/params.py in a signoff sim run of model_sndr at tt (make logic-params); the logic testbench's model parameters"; \
 	  cat build/logic_params/spec/model_sndr/tt/params.txt; } > tests/cases/model_params_tt.txt
+
+# datasheet curves, drawn with a python that has matplotlib
+PLOT_PYTHON ?= python3
+PLOT_LABEL ?= tt
+
+.PHONY: datasheet-plots
+datasheet-plots: logic layout model sndr-sweep
+	signoff sim signoff/halfcyclechopadc.toml model_sndr wakeup --corner tt --out build/datasheet
+	signoff sim signoff/halfcyclechopadc.toml model_offset --corner tt --samples 12 -j 4 --out build/datasheet_offset
+	$(PLOT_PYTHON) tools/datasheet_plots.py --label "$(PLOT_LABEL)" --out doc \
+		--spectrum build/datasheet/spec/model_sndr/tt/tone.words \
+		--sweep build/sndr_sweep/spec/model_sweep/tt/command.log \
+		--offsets build/datasheet_offset/spec/values.csv \
+		--wakeup build/datasheet/spec/wakeup/tt/wake.txt --enable-us 2.2

@@ -131,3 +131,18 @@ Crossover from the open-loop ratio
 
 Swing taken where the servo let go
    The bench servo held the OTA outputs at every level up to 0.9 V differential, where the incremental gain of ``ota1`` had fallen to 5.9, so a swing defined by the servo alone was 0.9 V. The swing now ends where the gain falls under 20 dB as well, 0.85 V for ``ota1`` and 0.80 V for ``ota2`` at tt.
+
+Model parameters of the agreement bench
+   The first runs of ``int1_agree`` with the model at tt, slow and fast stopped after the transistor run, because ``model/params.py`` found no ``comparator`` subcircuit in the bench's netlist. The bench's ``cell`` list named only the blocks of its own deck, and the parameter file needs the comparator's offset as well. The comparator is now in the list, and the replay of the same transistor trace with the parameters of a ``model_sndr`` run at tt gave 0.49 mV rms.
+
+Replay read right after phi2
+   The first ``int1_replay`` wrote each cycle's output at the end of its phi2, while the transistor bench reads it where the second integrator samples it, at the end of the next phi1. In the phi1 of a reset cycle the outputs are shorted, so the cycle ahead of each reset would have differed by the whole integrator output, 10 to 20 mV rms over the record. The replay now writes each cycle's value after the next cycle's reset has been applied.
+
+Logic flow
+----------
+
+Final report stopped on report_units
+   OpenSTA's ``report_units`` takes no ``>>`` redirection (STA-0564), which ended the flow's final report step. Its output is captured with ``sta::redirect_string_begin`` and ``sta::redirect_string_end`` and written to the report file.
+
+Constraints lost after the clock tree
+   Sourcing the SDC again after clock tree synthesis created the clock anew as an ideal clock. The SDC now sets ``set_propagated_clock`` when ``::clock_tree_built`` is set.

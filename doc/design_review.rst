@@ -16,12 +16,12 @@ The plan was reviewed before design work by working concrete cases through it: h
      - The decision latched at the first phi1 edge of a half belongs to the previous half's final state. Counted in the ending half, it drops or misplaces one weighted decision per half (a self-test DC input off by up to 10.6 % of Vref), and after wake-up the comparator sees exactly 0 V.
      - a row fails at every corner
      - In cycle 0 of each half the sequencer forces the DAC select to +1 and counts it with weight M + 1. Decisions of cycles 1 to M - 1 follow with weights M + 1 - k, and the decision on v2[M] is discarded.
-     - ``tests/logic/sequencer_tb.sv`` checks each half exactly against the ideal loop across half edges and on the first word after enable; ``conv_selftest`` at +0.25 V then -0.15 V.
+     - ``tests/logic/sequencer_tb.sv`` runs the sequencer around the behavioural model and holds each half and word to one quantization step of the result equation across half edges and on the first word after enable (row ``logic_bench``), and the planted fault ``result_weight_off_by_one.patch`` (weights M - k) fails it; ``conv_selftest`` at +0.25 V then -0.15 V.
    * - 2
      - With a1 = 1/3 the first integrator reaches 0.55 V differential at -6 dBFS, beyond the OTA's linear range at the slow corner.
      - a row fails at slow
      - a1 is reduced, first to 1/4 and then to 1/5 (row 8). The usable DC input is +-0.48 V and conversion benches stay within +-0.4 V.
-     - ``ota1_loop`` prints the gain at +-0.45 V differential output (``gain_045_db``, ``gain_m045_db``). The model's gain curve and swing histograms come with the model.
+     - ``ota1_loop`` prints the gain at +-0.45 V differential output (``gain_045_db``, ``gain_m045_db``). The behavioural model takes each OTA's gain against output voltage from a DC sweep at the corner and clips at the measured swing, and ``model_sndr`` holds the -6 dBFS tone at every corner (row ``sndr``). The model prints no histogram of the integrator swings.
    * - 3
      - Minimum-length output reset shorts at 1.08 V and -40 C leave both devices near threshold at mid-rail, and the reset residue crosses into the next half.
      - a row can fail at slow

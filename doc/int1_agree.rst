@@ -48,17 +48,19 @@ transistor_cpu_s  ngspice's analysis time of the transistor run
 Results
 -------
 
-The runs below are ``signoff sim signoff/halfcyclechopadc.toml int1_agree --corner CORNER`` at tt, slow and fast, with ``ota1`` and ``int1_sc`` extracted and the other blocks as schematics, one ngspice thread each and three at a time. The model was not built in that checkout, so a replay of the ideal loop (``first_samples`` in ``tools/ideal_loop.py`` with a1 = 1/5 and Vref = 0.6 V) stood in for ``model/params.py`` and ``build/model/int1_replay``. The figures therefore measure the transistor first integrator against the ideal loop, and the row stays pending until the model runs in the bench.
+The runs below are ``signoff sim signoff/halfcyclechopadc.toml int1_agree --corner CORNER`` at tt, slow and fast on commit 76a9aa5 with the comparator added to the bench's ``cell`` list, with ``ota1`` and ``int1_sc`` extracted and the other blocks as schematics, one ngspice thread each and three at a time. The model side is ``model/params.py`` and ``build/model/int1_replay`` at the same corner, without the model's noise terms, because the transient has no device noise.
 
-=======  ======  ======  ========  ================  =====  ===============  ===============
-Corner   rms mV  max mV  swing mV  range mV          CPU s  Accepted points  Rejected points
-=======  ======  ======  ========  ================  =====  ===============  ===============
-tt       0.550   1.52    164.2     -324.5 to 409.1   572    115,575          34,152
-slow     0.510   1.50    164.1     -324.4 to 408.9   613    121,662          35,768
-fast     0.613   1.72    164.2     -324.5 to 409.1   565    111,556          32,544
-=======  ======  ======  ========  ================  =====  ===============  ===============
+=======  ======  ======  ===========  ========  ==============  =====
+Corner   rms mV  max mV  Worst cycle  swing mV  model swing mV  CPU s
+=======  ======  ======  ===========  ========  ==============  =====
+tt       0.494   1.08    196          164.2     164.3           578
+slow     0.450   0.99    196          164.1     164.2           615
+fast     0.553   1.19    196          164.2     164.3           570
+=======  ======  ======  ===========  ========  ==============  =====
 
-Sampled outputs in mV:
+The CPU column is ngspice's analysis time of the transistor run. The parameter runs of ``model/params.py`` add about 75 CPU seconds.
+
+Before the model was built, a replay of the ideal loop (``first_samples`` in ``tools/ideal_loop.py`` with a1 = 1/5 and Vref = 0.6 V) stood in for it in the same bench, and the transistor outputs lay 0.550, 0.510 and 0.613 mV rms from it at tt, slow and fast. Sampled outputs of those transistor runs, in mV:
 
 =====  =======  =======  =======  ==========
 Cycle  tt       slow     fast     Ideal loop
@@ -75,16 +77,6 @@ Cycle  tt       slow     fast     Ideal loop
 199    -57.72   -57.68   -57.56   -58.76
 =====  =======  =======  =======  ==========
 
-The transistor steps are about 0.35 % larger than those of a1 = 1/5, and the difference builds up within each half to 1.5 to 1.7 mV at cycle 196. A least-squares line through the transistor steps against u_v - y Vref, over the 197 cycles that neither start nor end at a reset (fitted by hand on the samples of these runs), gives:
+The transistor steps are about 0.35 % larger than those of a1 = 1/5. The drawn ratio is 0.2009 (``int1_sc_ratio``), and the model reads 0.20039, 0.20035 and 0.20044 from the extracted netlist at tt, slow and fast. Because the bitstream is recorded and not decided by the circuit, nothing pulls the two integrators back together, so a difference in a1 or in the input-referred offset adds up over a half and the largest difference falls at cycle 196, near the end of the second half. For example, 0.1 mV of input-referred offset between model and transistor grows to 2 mV by the end of a 100-cycle half. Cycle 99, ahead of the second reset, reads under 0.01 uV at every corner, because the reset switches short the outputs while ``int2_sc`` samples them.
 
-=======  =======  ================  =====================  ===================
-Corner   a1       Step at u_v = 0   Referred to the input  Largest step error
-=======  =======  ================  =====================  ===================
-tt       0.20069  12.1 uV           60 uV                  17 uV
-slow     0.20061  11.8 uV           59 uV                  22 uV
-fast     0.20076  13.6 uV           68 uV                  90 uV
-=======  =======  ================  =====================  ===================
-
-The drawn ratio is 0.2009 (``int1_sc_ratio``), and the OTA's finite gain takes a little of it back. Because the bitstream is recorded and not decided by the circuit, nothing pulls the two integrators back together, so a difference in a1 or in the input-referred offset adds up over a half. For example, 0.1 mV of input-referred offset between model and transistor grows to 2 mV by the end of a 100-cycle half. Cycle 99, ahead of the second reset, reads under 0.01 uV at every corner, because the reset switches short the outputs while ``int2_sc`` samples them.
-
-The transistor run costs 565 to 613 CPU seconds for 224 simulated cycles, 2.5 to 2.7 seconds a cycle, at about 516 accepted and 152 rejected points a cycle. That is nearly the point count of the whole converter on the transient window (521 and 157), so the clock and switch edges of the first integrator and the clock generator set the step count, and the rest of the converter adds about a third to the cost of each point.
+The transistor run costs 570 to 615 CPU seconds for 224 simulated cycles, 2.5 to 2.7 seconds a cycle, at about 516 accepted and 152 rejected points a cycle. That is nearly the point count of the whole converter on the transient window (521 and 157), so the clock and switch edges of the first integrator and the clock generator set the step count, and the rest of the converter adds about a third to the cost of each point.

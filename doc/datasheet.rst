@@ -1,0 +1,129 @@
+halfcyclechopadc datasheet
+==========================
+
+halfcyclechopadc is a fully differential, second-order, single-bit incremental delta-sigma ADC in IHP SG13G2 for sensor interfaces that convert in bursts and sleep in between. Two switched-capacitor integrators in a Boser-Wooley loop drive a StrongARM comparator. A conversion is two halves of 512 clock cycles with the input swapped between them, both integrators are reset at the start of each half, and the sequencer subtracts the two half results, so the offset and flicker noise of the whole modulator cancel without trim (system-level chopping). From a 1 MHz clock it delivers 976.6 words per second of 20 bits.
+
+Key figures
+-----------
+
+==========================================  ==========================================================
+Resolution                                  20-bit two's complement word, 81.4 dB SNDR for a -6 dBFS tone at tt (model)
+Word rate                                   976.6 words/s from a 1 MHz clock, first word 1,044 cycles after EN
+Residual offset                             within 4.1 uV over 12 mismatch seeds (model), untrimmed
+Full scale                                  +-0.6 V differential (+-Vref), usable DC input +-0.48 V
+Supply                                      1.08 to 1.32 V, one analog and one logic supply
+Temperature                                 -40 to 85 C
+Active power                                92 uW at 1.2 V and 27 C (analog blocks and reference)
+Power-down                                  16 nA at tt, 85 nA at fast and 85 C, clock running
+Wake-up                                     3.8 us at tt, 7.8 us at the slow corner
+Self-test                                   ST shortens each half to 32 cycles
+==========================================  ==========================================================
+
+Pins
+----
+
+================  =========  ==========================================================================
+Pin               Direction  Function
+================  =========  ==========================================================================
+VDDA              supply     analog blocks, 1.08 to 1.32 V
+VDDD              supply     sequencer and its output buffers, 1.08 to 1.32 V
+VSS               supply     ground
+INP, INN          in         differential input, common mode 0.60 V
+REFP, REFN        in         references at 0.90 V and 0.30 V, switching charge only
+CLK               in         1 MHz, 50 % duty cycle
+EN                in         high converts, low is power-down and restarts the sequencer
+ST                in         high selects 32-cycle halves from the next conversion on
+RST_N             in         asynchronous reset of the sequencer, active low
+DOUT[19:0]        out        last word, two's complement
+DRDY              out        one-cycle strobe when a new word is on DOUT
+================  =========  ==========================================================================
+
+Operating conditions
+--------------------
+
+==========================================  =====================  ===================================
+Condition                                   Range                  Note
+==========================================  =====================  ===================================
+VDDA, VDDD                                  1.08 to 1.32 V
+Ambient temperature                         -40 to 85 C
+Input common mode                           0.60 V                 equal to the reference midpoint
+Differential input                          -0.48 to +0.48 V       0.8 Vref
+REFP - REFN                                 0.6 V                  source impedance up to 1 kohm per pin
+CLK                                         1 MHz, 5 ns edges      source impedance up to 1 kohm
+==========================================  =====================  ===================================
+
+Operation
+---------
+
+After EN rises, the sequencer holds both integrators in reset for 20 cycles while the bias and the common-mode loops settle. Each conversion then runs half A with the input straight and half B with it crossed. Each half is reset during phi1 of its cycle 0, where the DAC select is forced to +1, and the comparator's decisions drive the DAC in cycles 1 to M - 1. The decimator forms the half result
+
+    R = sum over k of (M + 1 - k) y[k]
+
+and the word W = RA - RB. The input follows from
+
+    Vin = Vref W / (M (M - 1))
+
+with Vref = REFP - REFN and M = 512 (32 with ST). In continuous conversion a word comes every 2M cycles, and the first word is ready 20 + 2M cycles after EN rises. EN low opens every DC path of the analog blocks, gates CLK at the pin and resets the sequencer.
+
+Performance
+-----------
+
+The source of each figure is marked M (behavioural model, with parameters from block simulations at the corner and the first integrator's core extracted), X (transistors with the extracted first integrator), S (transistor schematic with estimated wire loads) or L (routed logic). The runs are:
+
+- CI: a clean-clone ``.ci/run`` (``signoff run signoff/halfcyclechopadc.toml``) of commit 6396bff, whose circuits are those of commit 96ec1e6; the clock generator rows, ``int1_step`` and the wake-up at slow come from ``signoff sim`` runs on commit 96ec1e6.
+- Model: ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` on commit 76a9aa5 (``model_sndr``, ``model_offset`` with ``--samples 12``, ``model_overload``), and ``int1_agree`` on commit 76a9aa5 with the comparator added to its cell list.
+- Flow: ``signoff sim signoff/halfcyclechopadc.toml logic_flow`` on commit 52c2be5.
+
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+
+=========================================================  ================  =======  =======  =======  ====  =========
+Parameter                                                  Limit             tt       slow     fast     Src   Run
+=========================================================  ================  =======  =======  =======  ====  =========
+SNDR, -6 dBFS tone (dB)                                    at least 78       81.42    81.64    80.79    M     Model
+residual input offset after CHSL, worst of 12 seeds (uV)   within +-50       -4.01                      M     Model
+overload, second word less the lone +0.25 V word (counts)  within +-5        0        0        0        M     Model
+model against transistors, first integrator (mV rms)       at most 5         0.494    0.450    0.553    M, X  Model
+first OTA DC gain in its integrating load (dB)             at least 60       76.7     73.7     75.5     X     CI
+first OTA phase margin (deg)                               at least 55       96.5     101.8    94.8     X     CI
+second OTA phase margin (deg)                              at least 55       89.5     89.5     89.5     S     CI
+first integrator settling to 0.1 % (ns)                    at most 400       171      215      136      X     CI
+wake-up (us)                                               at most 20        3.78     7.78     1.78     X     CI
+bias start-up after a supply ramp (us)                     at most 20        9.17     9.71     9.04     S     CI
+analog current powered down, 85 C (uA)                     at most 0.5       0.016    0.004    0.085    X     CI
+active power at 1.2 V, 27 C (mW)                           at most 0.3       0.092    0.081    0.105    X     CI
+full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0043                    X     CI
+self-test conversions, larger error (% of Vref)            within +-3        -0.134   -0.134   -0.134   X     CI
+smallest non-overlap gap (ns)                              at least 5        8.99     11.61    7.46     S     CI
+first OTA input offset, worst of 12 seeds (mV)             at most 15        4.00                       X     CI
+comparator offset, worst of 12 seeds (mV)                  at most 30        9.35                       S     CI
+charge-injection imbalance, worst of 12 seeds (mV)         at most 0.15      0.042                      X     CI
+sequencer routing violations                               0                 0                          L     Flow
+sequencer worst slack, slow and fast Liberty, 5 % derate   at least 0 ns     0.123                      L     Flow
+=========================================================  ================  =======  =======  =======  ====  =========
+
+The stretch rows are 82 dB of SNDR, missed at every corner on the model, and a 10 us wake-up, met at every corner on transistors. The model's SNDR is set by the first OTA's flicker noise that is left after chopping, which the model takes from a ``.noise`` fit (an estimate): at tt the same parameters give 87.1 dB without the flicker term. The offset rows of the first OTA, the comparator and the injection feed the model's offset row at the same seeds.
+
+Curves
+------
+
+.. figure:: plot_spectrum.png
+
+   Spectrum of 2,048 words of a -6 dBFS, 100.6 Hz tone, model at tt, rectangular window on a coherent record (``model_sndr``).
+
+.. figure:: plot_sndr_sweep.png
+
+   SNDR against tone amplitude, model at tt (``make sndr-sweep``). The peak of the sweep is 86.1 dB at -1 dBFS.
+
+.. figure:: plot_offset.png
+
+   Residual input offset after CHSL at 12 mismatch seeds, model at tt with the transistor offsets of each seed (``model_offset``). The dashed lines are the +-50 uV limit. The raw offset of one half spreads from -4.0 to +4.0 mV at the same seeds.
+
+.. figure:: plot_wakeup.png
+
+   Wake-up at tt on transistors with the extracted first integrator (``wakeup``, CI run): the voltage across the bias resistor and both integrators' output common modes after EN rises.
+
+.. figure:: int1_layout.png
+
+   The first integrator's core as drawn: the switched-capacitor network ``int1_sc`` above the first OTA ``ota1``.
+
+The plots are drawn by ``tools/datasheet_plots.py`` from the files that the runs above leave in their folders (``make datasheet-plots``).

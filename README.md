@@ -49,7 +49,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows marked M come from the behavioural model of commit 0b8fa2a, through `signoff sim` runs of `model_sndr`, `model_offset` (12 seeds at tt) and `model_overload`, whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from a `signoff sim` run of `logic_flow` on commit 52c2be5 (`doc/flow.rst`), from the routed and extracted layout.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows marked M come from the behavioural model of commit 76a9aa5, through `signoff sim` runs of `model_sndr`, `model_offset` (12 seeds at tt), `model_overload` and `int1_agree`, whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves. The rows of the logic flow come from a `signoff sim` run of `logic_flow` on commit 52c2be5 (`doc/flow.rst`), from the routed and extracted layout.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -81,6 +81,7 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | peak SNDR, -6 dBFS tone (M) | at least 78 dB | 81.42 | 81.64 | 80.79 | `model_sndr` |
 | residual input offset after CHSL, worst of 12 seeds (M) | within +-50 uV | -4.01 | | | `model_offset` |
 | word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_overload` |
+| model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.494 | 0.450 | 0.553 | `int1_agree` |
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
@@ -104,7 +105,7 @@ Figures that the review needs and no row holds, from the same runs except where 
 | first OTA noise after decimation, a .noise estimate (uV rms), schematic, from an earlier `signoff sim` run | 7.7 | 8.3 | 8.4 | `ota1_noise` |
 | reset residue at the start of phi2 (uV) (X) | 4.5 | 1.6 | 0.86 | `int1_step` |
 
-The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). Its row waits for the model. With the ideal loop in place of the model, the transistor outputs lie 0.55, 0.51 and 0.61 mV rms from it at tt, slow and fast (`signoff sim` runs), with a swing of 164 mV rms and 9.5 to 10.2 CPU minutes a run.
+The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). A run costs 9.5 to 10.3 CPU minutes of transistor simulation. The logic testbench (`logic_sim`) runs the sequencer around the behavioural model in Verilator, with the model's typical parameters from `tests/cases/model_params_tt.txt` (written by `make logic-params`) and no noise, and holds each half and word to one quantization step of the result equation. The reset test stays in Icarus.
 
 The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance of the bottom-plate switches in series with Cs1 adds a zero to the feedback network. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors. The crossings of the corners are in `doc/corner_crossings.rst`.
 
@@ -124,7 +125,17 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator 5 with a C+
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its routing violations and slack (`doc/flow.rst`) |
 | `make model` | builds the behavioural model and `int1_replay` into `build/model/` with Verilator |
 | `make sndr-sweep` | SNDR against tone amplitude on the model at tt (`doc/behavioural_model.rst`) |
+| `make logic-params` | writes the logic testbench's model parameters from a typical-corner run of `model_sndr` |
+| `make datasheet-plots` | reruns the model benches and the wake-up at tt and draws the datasheet's curves into `doc/` (needs matplotlib) |
 
-The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. A planted layout fault (`tests/faults/ota1_pair_gate_swapped.patch`) joins one gate of the input pair to the other input and is caught by LVS.
+The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.toml` hold its DRC, LVS and extraction (capacitance only), each with a row on the block alone (`ota1_alone`, `int1_sc_ratio`), and the main configuration simulates both cells from their extracted layouts in every bench. Five planted faults are patches that `signoff run` applies to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/clock_delay_minimum_length.patch` | clock delay stages at minimum channel length | row `clock_gap` |
+| `tests/faults/int1_ci_fifth.patch` | Ci1 drawn at a fifth of its value, in the netlist and the layout script | row `sndr` on the model |
+| `tests/faults/crossed_switches_straight_phase.patch` | crossed input switches of the first integrator driven by the straight phase, in the schematic | LVS of `int1_sc` |
+| `tests/faults/ota1_pair_gate_swapped.patch` | one gate of the first OTA's input pair joined to the other input | LVS of `ota1` |
+| `tests/faults/result_weight_off_by_one.patch` | half result weighted M - k in place of M + 1 - k | row `logic_bench` |
 
 A transistor-level conversion costs about 3.5 CPU seconds per 1 MHz cycle. In the clean-clone run above `conv_full` took 61.1 minutes for 1,048 cycles at tt with the extracted first integrator, most of it alone on the machine, and gave the word 109,002 (the ideal loop gives 109,012). On the 45-cycle window with the extracted first integrator, the MIM loads of the clock delay stages take the cost from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run, which took 3,704 s on 8 cores with 134 CPU minutes of test processes (3,361 s and 119 CPU minutes in a second clean-clone run, of commit 96ec1e6, which gave the same figures). The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
