@@ -120,10 +120,10 @@ Curves
 
 .. figure:: plot_wakeup.png
 
-   Wake-up at tt on transistors with the extracted first integrator (``wakeup``, CI run): the voltage across the bias resistor and both integrators' output common modes after EN rises.
+   Wake-up at tt on transistors with the extracted first integrator (``wakeup``): the voltage across the bias resistor and both integrators' output common modes after EN rises, 3.78 us to within the row's bands.
 
 .. figure:: int1_layout.png
 
    The first integrator's core as drawn: the switched-capacitor network ``int1_sc`` above the first OTA ``ota1``.
 
-The plots are drawn by ``tools/datasheet_plots.py`` from the files that the runs above leave in their folders (``make datasheet-plots``).
+The curves are drawn by ``tools/datasheet_plots.py`` from the folders of one ``make datasheet-plots`` run on commit fd369a4, which ran ``model_sndr`` and ``wakeup`` at tt, ``model_offset`` at 12 seeds and ``make sndr-sweep``, with the same figures as the table.
