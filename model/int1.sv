@@ -36,15 +36,6 @@ module int1 (
         v1 = 0.0;
     endtask
 
-    // charge balance at the virtual ground, solved for the new output
-    function automatic real settle_final(input real previous, input real charge);
-        real level = previous + charge;
-        real target = previous + curve.error_at(previous) + charge;
-        repeat (6)
-            level = target - (1.0 + a1) * curve.error_at(level);
-        return level;
-    endfunction
-
     // slewing, then first-order settling, over phi2
     function automatic real settle(input real start, input real final_level);
         real step = final_level - start;
@@ -57,14 +48,6 @@ module int1 (
         if (slewing_s >= phase2_s)
             return start + (step > 0.0 ? 1.0 : -1.0) * slew_vps * phase2_s;
         return final_level - (step > 0.0 ? 1.0 : -1.0) * linear_part * $exp(-(phase2_s - slewing_s) / tau_s);
-    endfunction
-
-    function automatic real clip(input real level);
-        if (level > curve.swing)
-            return curve.swing;
-        if (level < -curve.swing)
-            return -curve.swing;
-        return level;
     endfunction
 
     // reset in phi1
@@ -83,7 +66,7 @@ module int1 (
         if (noise_on)
             u += sample_noise_v * white.gaussian() + flicker.next();
         dac = y ? VREF : -VREF;
-        v1 = clip(settle(v1, settle_final(v1, a1 * (u - dac))));
+        v1 = curve.clip(settle(v1, curve.balance(v1, a1 * (u - dac), a1)));
     end
 
 endmodule

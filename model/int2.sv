@@ -28,22 +28,6 @@ module int2 (
         v2 = 0.0;
     endtask
 
-    function automatic real settle_final(input real previous, input real charge);
-        real level = previous + charge;
-        real target = previous + curve.error_at(previous) + charge;
-        repeat (6)
-            level = target - (1.0 + c2 + d2) * curve.error_at(level);
-        return level;
-    endfunction
-
-    function automatic real clip(input real level);
-        if (level > curve.swing)
-            return curve.swing;
-        if (level < -curve.swing)
-            return -curve.swing;
-        return level;
-    endfunction
-
     always @(negedge clk) begin
         #2;
         if (rst)
@@ -59,7 +43,7 @@ module int2 (
         if (noise_on)
             sample += sample_noise_v * white.gaussian();
         dac = y ? VREF : -VREF;
-        v2 = clip(settle_final(v2, c2 * sample - d2 * dac));
+        v2 = curve.clip(curve.balance(v2, c2 * sample - d2 * dac, c2 + d2));
     end
 
 endmodule

@@ -144,6 +144,24 @@ package model_pkg;
             fraction = (output_level - level[k - 1]) / (level[k] - level[k - 1]);
             return input_error[k - 1] + fraction * (input_error[k] - input_error[k - 1]);
         endfunction
+
+        // charge balance at the virtual ground, solved for the new output
+        // The load is the sum of the capacitor ratios on the summing node.
+        function real balance(input real previous, input real charge, input real load);
+            real next = previous + charge;
+            real target = previous + error_at(previous) + charge;
+            repeat (6)
+                next = target - (1.0 + load) * error_at(next);
+            return next;
+        endfunction
+
+        function real clip(input real output_level);
+            if (output_level > swing)
+                return swing;
+            if (output_level < -swing)
+                return -swing;
+            return output_level;
+        endfunction
     endclass
 
     function automatic longint unsigned seed_value();
