@@ -180,7 +180,7 @@ The figures come from the model with parameters from the extracted first-integra
      - 0.75, 0.70
      - 0.80, 0.75
 
-The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.1 dB without the flicker term and 94.8 dB without any noise term, against 81.4 dB with every term (the run file of ``model_sndr`` at tt rerun by hand with ``ota1_flicker_v2 = 0`` and with ``noise = 0``). The 2,048 words take about 10 CPU-seconds of the model, and a whole ``model_sndr`` run 90 to 124 CPU-seconds. The flicker density is about 2.7 times the 200 nV/rtHz of the plan's budget. The lone +0.25 V word lies 13.3 counts under the exact value, close to the 10 counts by which ``conv_full`` on transistors lies under the ideal loop.
+The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.1 dB without the flicker term and 94.8 dB without any noise term, against 81.4 dB with every term (the run file of ``model_sndr`` at tt run again with ``ota1_flicker_v2 = 0`` and with ``noise = 0``). The 2,048 words take about 10 CPU-seconds of the model, and a whole ``model_sndr`` run 90 to 124 CPU-seconds. The flicker density is about 2.7 times the 200 nV/rtHz of the error budget (``doc/error_budget.rst``). The lone +0.25 V word lies 13.3 counts under the exact value, close to the 10 counts by which ``conv_full`` on transistors lies under the ideal loop.
 
 SNDR against amplitude
 ----------------------
