@@ -14,7 +14,7 @@ Full scale                                  +-0.6 V differential (+-Vref), usabl
 Supply                                      1.08 to 1.32 V, one analog and one logic supply
 Temperature                                 -40 to 85 C
 Active power                                92 uW at 1.2 V and 27 C (analog blocks and reference)
-Power-down                                  16 nA at tt, 85 nA at fast and 85 C, clock running
+Power-down                                  16 nA at tt and 85 nA at fast, both at 85 C with the clock running
 Wake-up                                     3.8 us at tt, 7.8 us at the slow corner
 Self-test                                   ST shortens each half to 32 cycles
 ==========================================  ==========================================================
