@@ -70,36 +70,35 @@ Performance
 
 The source of each figure is marked M (behavioural model, with parameters from block simulations at the corner and the first integrator's core extracted), X (transistors with the extracted first integrator), S (transistor schematic with estimated wire loads) or L (routed logic). The runs are:
 
-- CI: a clean-clone ``.ci/run`` (``signoff run signoff/halfcyclechopadc.toml``) of commit 6396bff, whose circuits are those of commit 96ec1e6; the clock generator rows, ``int1_step`` and the wake-up at slow come from ``signoff sim`` runs on commit 96ec1e6.
-- Model: ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` on commit 76a9aa5 (``model_sndr``, ``model_offset`` with ``--samples 12``, ``model_overload``), and ``int1_agree`` on commit 76a9aa5 with the comparator added to its cell list.
-- Flow: ``signoff sim signoff/halfcyclechopadc.toml logic_flow`` on commit 52c2be5.
+- CI: a clean-clone ``.ci/run`` (``signoff run signoff/halfcyclechopadc.toml``, SIGNOFF PASS) of commit 595fcec. Every figure of the table below comes from this run.
+- Plots: one ``make datasheet-plots`` run on commit fd369a4, whose figures equal those of the CI run.
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
-=========================================================  ================  =======  =======  =======  ====  =========
-Parameter                                                  Limit             tt       slow     fast     Src   Run
-=========================================================  ================  =======  =======  =======  ====  =========
-SNDR, -6 dBFS tone (dB)                                    at least 78       81.42    81.64    80.79    M     Model
-residual input offset after CHSL, worst of 12 seeds (uV)   within +-50       -4.01                      M     Model
-overload, second word less the lone +0.25 V word (counts)  within +-5        0        0        0        M     Model
-model against transistors, first integrator (mV rms)       at most 5         0.494    0.450    0.553    M, X  Model
-first OTA DC gain in its integrating load (dB)             at least 60       76.7     73.7     75.5     X     CI
-first OTA phase margin (deg)                               at least 55       96.5     101.8    94.8     X     CI
-second OTA phase margin (deg)                              at least 55       89.5     89.5     89.5     S     CI
-first integrator settling to 0.1 % (ns)                    at most 400       171      215      136      X     CI
-wake-up (us)                                               at most 20        3.78     7.78     1.78     X     CI
-bias start-up after a supply ramp (us)                     at most 20        9.17     9.71     9.04     S     CI
-analog current powered down, 85 C (uA)                     at most 0.5       0.016    0.004    0.085    X     CI
-active power at 1.2 V, 27 C (mW)                           at most 0.3       0.092    0.081    0.105    X     CI
-full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0043                    X     CI
-self-test conversions, larger error (% of Vref)            within +-3        -0.134   -0.134   -0.134   X     CI
-smallest non-overlap gap (ns)                              at least 5        8.99     11.61    7.46     S     CI
-first OTA input offset, worst of 12 seeds (mV)             at most 15        4.00                       X     CI
-comparator offset, worst of 12 seeds (mV)                  at most 30        9.35                       S     CI
-charge-injection imbalance, worst of 12 seeds (mV)         at most 0.15      0.042                      X     CI
-sequencer routing violations                               0                 0                          L     Flow
-sequencer worst slack, slow and fast Liberty, 5 % derate   at least 0 ns     0.123                      L     Flow
-=========================================================  ================  =======  =======  =======  ====  =========
+=========================================================  ================  =======  =======  =======  ====
+Parameter                                                  Limit             tt       slow     fast     Src
+=========================================================  ================  =======  =======  =======  ====
+SNDR, -6 dBFS tone (dB)                                    at least 78       81.42    81.64    80.79    M
+residual input offset after CHSL, worst of 12 seeds (uV)   within +-50       -4.01                      M
+overload, second word less the lone +0.25 V word (counts)  within +-5        0        0        0        M
+model against transistors, first integrator (mV rms)       at most 5         0.494    0.450    0.553    M, X
+first OTA DC gain in its integrating load (dB)             at least 60       76.7     73.7     75.5     X
+first OTA phase margin (deg)                               at least 55       96.5     101.8    94.8     X
+second OTA phase margin (deg)                              at least 55       89.5     89.5     89.5     S
+first integrator settling to 0.1 % (ns)                    at most 400       171      215      136      X
+wake-up (us)                                               at most 20        3.78     7.78     1.78     X
+bias start-up after a supply ramp (us)                     at most 20        9.17     9.71     9.04     S
+analog current powered down, 85 C (uA)                     at most 0.5       0.016    0.004    0.085    X
+active power at 1.2 V, 27 C (mW)                           at most 0.3       0.092    0.081    0.105    X
+full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0043                    X
+self-test conversions, larger error (% of Vref)            within +-3        -0.134   -0.134   -0.134   X
+smallest non-overlap gap (ns)                              at least 5        8.99     11.61    7.46     S
+first OTA input offset, worst of 12 seeds (mV)             at most 15        4.00                       X
+comparator offset, worst of 12 seeds (mV)                  at most 30        9.35                       S
+charge-injection imbalance, worst of 12 seeds (mV)         at most 0.15      0.042                      X
+sequencer routing violations                               0                 0                          L
+sequencer worst slack, slow and fast Liberty, 5 % derate   at least 0 ns     0.123                      L
+=========================================================  ================  =======  =======  =======  ====
 
 The stretch rows are 82 dB of SNDR, missed at every corner on the model, and a 10 us wake-up, met at every corner on transistors. The model's SNDR is set by the first OTA's flicker noise that is left after chopping, which the model takes from a ``.noise`` fit (an estimate): at tt the same parameters give 87.1 dB without the flicker term. The offset rows of the first OTA, the comparator and the injection feed the model's offset row at the same seeds.
 

@@ -49,7 +49,7 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. Unless a row says otherwise, the figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`) on commit 6396bff, whose circuits, layouts and benches are those of commit 96ec1e6, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row marked X holds an extracted block in its bench. The rows of `clockgen_check`, `int1_step` and `int1_injection` and the wake-up at slow come from `signoff sim` runs of the clock generator with MIM-loaded delay stages, which came after that CI run, and the other rows of `wakeup`, `powerdown`, `active`, `conv_selftest` and `conv_edge` read the same in those runs. The rows marked M come from the behavioural model of commit 76a9aa5, through `signoff sim` runs of `model_sndr`, `model_offset` (12 seeds at tt), `model_overload` and `int1_agree`, whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves. The rows of the logic flow come from a `signoff sim` run of `logic_flow` on commit 52c2be5 (`doc/flow.rst`), from the routed and extracted layout.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`, which ended SIGNOFF PASS) on commit 595fcec, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, `model_offset` at 12 seeds, `model_overload` and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -138,4 +138,4 @@ The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.t
 | `tests/faults/ota1_pair_gate_swapped.patch` | one gate of the first OTA's input pair joined to the other input | LVS of `ota1` |
 | `tests/faults/result_weight_off_by_one.patch` | half result weighted M - k in place of M + 1 - k | row `logic_bench` |
 
-A transistor-level conversion costs about 3.5 CPU seconds per 1 MHz cycle. In the clean-clone run above `conv_full` took 61.1 minutes for 1,048 cycles at tt with the extracted first integrator, most of it alone on the machine, and gave the word 109,002 (the ideal loop gives 109,012). On the 45-cycle window with the extracted first integrator, the MIM loads of the clock delay stages take the cost from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run, which took 3,704 s on 8 cores with 134 CPU minutes of test processes (3,361 s and 119 CPU minutes in a second clean-clone run, of commit 96ec1e6, which gave the same figures). The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+A transistor-level conversion costs about 3.4 CPU seconds per 1 MHz cycle. In the clean-clone run above `conv_full` took 58.8 minutes for 1,048 cycles at tt with the extracted first integrator, most of it alone on the machine, and gave the word 109,002 (the ideal loop gives 109,012). On the 45-cycle window with the extracted first integrator, the MIM loads of the clock delay stages take the cost from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run, which took 3,920 s on 8 cores with 188 CPU minutes of test processes (11,192 s user and 79 s system). The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
