@@ -138,4 +138,4 @@ The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.t
 | `tests/faults/ota1_pair_gate_swapped.patch` | one gate of the first OTA's input pair joined to the other input | LVS of `ota1` |
 | `tests/faults/result_weight_off_by_one.patch` | half result weighted M - k in place of M + 1 - k | row `logic_bench` |
 
-A transistor-level conversion costs about 3.4 CPU seconds per 1 MHz cycle. In the clean-clone run above `conv_full` took 58.8 minutes for 1,048 cycles at tt with the extracted first integrator, most of it alone on the machine, and gave the word 109,002 (the ideal loop gives 109,012). On the 45-cycle window with the extracted first integrator, the MIM loads of the clock delay stages take the cost from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run, which took 3,920 s on 8 cores with 188 CPU minutes of test processes (11,192 s user and 79 s system). The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+A transistor-level conversion costs about 3.4 CPU seconds per 1 MHz cycle. In the clean-clone run above `conv_full` took 58.8 minutes for 1,048 cycles at tt with the extracted first integrator, most of it alone on the machine, and gave the word 109,002 (the ideal loop gives 109,012). On the 45-cycle window with the extracted first integrator, the MIM loads of the clock delay stages take the cost from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run, which took 3,920 s on 8 cores with 188 CPU minutes of test processes (11,192 s user and 79 s system). A second clean-clone run, of commit 26d0c9c, gave the same figures in 4,424 s with 207 CPU minutes, `conv_full` taking 66.2 minutes of it. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
