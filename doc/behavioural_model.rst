@@ -128,7 +128,7 @@ The planted fault ``tests/faults/int1_ci_fifth.patch`` draws Ci1 at the size of 
 Results
 -------
 
-The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on the branch's last commit. The noise terms are estimates.
+The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on commit 0b8fa2a, and the clean-clone CI runs of commits 595fcec and 26d0c9c gave the same figures. The noise terms are estimates.
 
 .. list-table::
    :header-rows: 1

@@ -146,3 +146,6 @@ Final report stopped on report_units
 
 Constraints lost after the clock tree
    Sourcing the SDC again after clock tree synthesis created the clock anew as an ideal clock. The SDC now sets ``set_propagated_clock`` when ``::clock_tree_built`` is set.
+
+Logic figures lost on a failing testbench
+   ``tests/logic/figures.sh`` read the failure count only from a testbench's passing summary line. With the result-weight fault planted, the testbench printed ``FAILED 86 passed, 23 failed`` and the script reported that no summary was found, so the row failed because its command failed rather than by its figure. The script now reads the count from both forms, prints ``failures = 23`` for that case, and still fails when a testbench gives no summary at all.

@@ -27,7 +27,7 @@ Noise and error terms
      - 213 uV (tt), 231 uV (slow), 233 uV (fast)
      - 7.7 uV (tt), 8.3 uV (slow), 8.4 uV (fast)
    * - OTA1 flicker after CHSL
-     - residue of 1/f noise near 1 kHz at 200 nV/rtHz, from the plan. The ``.noise`` fit of the model's parameters gives 526 to 583 nV/rtHz over the corners, and the model then reaches 80.8 to 81.6 dB with every term (``doc/behavioural_model.rst``)
+     - residue of 1/f noise near 1 kHz at 200 nV/rtHz, from the plan. The ``.noise`` fit of the model's parameters gives 526 to 583 nV/rtHz over the corners, and the model then reaches 80.8 to 81.6 dB with every term (model, ``model_sndr`` in the clean-clone CI run of commit 595fcec, ``doc/behavioural_model.rst``)
      - 
      - 6 uV
    * - Reset residue
