@@ -7,8 +7,8 @@
 + dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdda vddd vss
 
-xbias ena enb vbp vbpc vbnc vbn vdda vss bias
-xclk clk en rst chop ena enb p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb vdda vss clockgen
+xbias en enb vbp vbpc vbnc vbn vdda vss bias
+xclk clk en rst chop vbp vbn enb p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb vdda vss clockgen
 
 xint1 inp inn refp refn v1p v1n vbp vbpc vbnc vbn
 + p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb dp dpb dn dnb enb vdda vss int1
@@ -29,7 +29,6 @@ cw_vbp vbp vss 10f
 cw_vbpc vbpc vss 10f
 cw_vbnc vbnc vss 10f
 cw_vbn vbn vss 10f
-cw_ena ena vss 10f
 cw_enb enb vss 10f
 cw_p1e p1e vss 10f
 cw_p1d p1d vss 10f

@@ -33,6 +33,18 @@ Clock generator sleep current of 87.5 nA at the fast corner
 Non-overlap gap of 4.1 ns at the fast corner
    The delay RC of 6 ns was too short. It was doubled to about 12 ns, which gives 8.0 ns at fast and 13.6 ns at slow.
 
+Delayed phase ending together with the next early phase
+   The four-stage generator started the next early phase as soon as the delayed phase had ended, one gate later, and ``clockgen_check`` measured only p1e against p2e and p1d against p2d. A copy of the bench at tt on the netlist of commit ac10794 gave 0.11 ns from the fall of p1d to the rise of p2e, 0.20 ns from p2d to p1e, and p1sb rising 3 ps after p2e. The bottom plates of the next phase therefore closed while the input and DAC switches of the last one were still opening. The redesigned generator waits on the delayed phase and ramps the next early phase from the bias current, and ``clockgen_check`` measures the gap from the last switch of one phase, complements included, to the first switch of the next.
+
+DAC switches on before the bottom plates
+   The first cut of the redesigned generator took p1e and p2e from the starved nodes and the delayed phases from an inverter behind them. The delayed phase then rose when the early phase reached half the supply, before the bottom-plate switches conducted, and the DAC moved the top plates of Cs1 while its bottom plates floated. ``int1_step`` at tt read a 468 mV step and 45 mV of reset residue, because the charge transfer began before p2e crossed half the supply, although the settled step stayed at 241 mV. Each phase now has one ramp, which the early phase taps at a high threshold (strong pull-up, weak ramp input) and the delayed phases at a low one, so p2d follows p2e by 1.9 to 4.2 ns at every corner and at 0.72 and 0.88 V.
+
+Early phase 1 behind p1d at 0.72 V
+   With 2 um pull-ups in the early-phase gates, p1d rose 1.3 ns before p1e at slow and 0.72 V, because p1e carries the comparator clock as well as the bottom-plate switches. The pull-ups are 3 um, and p1e now leads by 0.37 ns there and by 1.7 to 6.6 ns at the other corners.
+
+Wake-up at the fast corner
+   The phases now wait for the bias current, so the first cycle after EN passes without a phase at every corner. At fast the common modes then reach 20 mV of their final level in 7.78 us against 1.78 us with the inverter-chain generator (``wakeup``), since the first cycle was the one in which the SC-CMFB moved them furthest. The 20 us row and the 10 us stretch row both still hold, and slow improved from 7.78 to 4.78 us.
+
 Comparator
 ----------
 
