@@ -43,7 +43,10 @@ Metastability at exactly 0 V
    The symmetric latch stayed metastable for all of phase 1 at the slow corner, because the simulator solves a symmetric circuit exactly symmetrically. One drain precharge device is 0.4 % wider. A 2 % difference was tried first and caused wrong decisions at +-0.5 mV at the fast corner.
 
 Comparator current of 59 uA in power-down
-   The operating point left the symmetric latch at mid-rail, where it draws crowbar current. EN now clears the latch, and ``y`` has its own EN gate.
+   The operating point left the symmetric latch at mid-rail, where it draws crowbar current. EN now clears the latch, whose output is ``y``.
+
+Decisions that followed a large input without drain precharge
+   With the two drain precharge devices of the StrongARM removed and the 0.4 % tie-break moved to a side precharge device, ``comparator_check`` gave ``y`` = 0 for the +1 mV decision after -0.45 V at tt and fast (three wrong values, ``y`` and both selects), and the slow run stopped with "timestep too small" at node ``xcmp.tail`` at 9.0103 us, on a p1e edge in power-down with +0.45 V at the input. Charged only through the latch NMOS in weak inversion, the drains started each evaluation apart by 72 mV at tt before that decision and by 99 mV before the one ahead of it, always in the direction that repeats the previous decision. A PMOS that shorts the two drains while p1e is low, in place of the two devices, gave no wrong decision at any corner, but the worst offset of the 12 seeds of ``comparator_offset`` rose from 9.39 to 9.83 mV, and a scratch copy of the ``comparator_check`` deck that bisects the threshold after alternate +-0.45 V decisions stopped in the same way at slow, where the committed comparator ran through. The four precharge devices stay.
 
 Sequencer and co-simulation
 ---------------------------
