@@ -17,11 +17,20 @@ test-units:
 test-logic: logic
 	tests/logic/run.sh
 
+# the configurations run side by side, each into its own log, which is printed whole afterwards
 signoff: logic layout model
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff_logs; \
+	pids=""; names=""; \
+	for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff_logs/$$name.log 2>&1 & \
+		pids="$$pids $$!"; names="$$names $$name"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$names; do echo "== signoff run signoff/$$name.toml"; cat build/signoff_logs/$$name.log; done; \
+	exit $$status
 
 test: test-units test-logic signoff
 
