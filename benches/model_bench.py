@@ -72,6 +72,22 @@ def print_estimates(values):
     print(f"ota1_flicker_at_1khz_estimate_nv = {1e9 * math.sqrt(values['ota1_flicker_v2'] / 1e3):.0f}")
 
 
+def overload(folder, parameter_path):
+    # device noise is left out, so that the second word differs from the lone conversion only
+    # by what the overload left behind
+    settings = {"noise": 0, "levels": len(OVERLOAD_LEVELS)}
+    for index, level in enumerate(OVERLOAD_LEVELS):
+        settings[f"level_{index}"] = level
+    words = convert(folder, "overload", parameter_path, settings, len(OVERLOAD_LEVELS))
+    lone = convert(folder, "lone", parameter_path, {"noise": 0, "input_dc": OVERLOAD_LEVELS[1]}, 1)
+    exact = OVERLOAD_LEVELS[1] / VREF * HALF * (HALF - 1)
+    print(f"overload_first_word = {words[0].value}")
+    print(f"overload_second_word = {words[1].value}")
+    print(f"lone_word = {lone[0].value}")
+    print(f"second_word_less_exact_counts = {words[1].value - exact:.2f}")
+    print(f"overload_error_counts = {words[1].value - lone[0].value}")
+
+
 def sndr(folder):
     parameter_path, values = parameters(folder)
     print_estimates(values)
@@ -84,6 +100,7 @@ def sndr(folder):
     print(f"sndr_db = {spectrum.sndr_db(record, SNDR_BIN):.2f}")
     peak = word_input(spectrum.amplitude(record, SNDR_BIN), HALF, VREF)
     print(f"tone_peak_mv = {1e3 * peak:.2f}")
+    overload(folder, parameter_path)
 
 
 def sweep(folder):
@@ -112,25 +129,8 @@ def offset(folder):
     print(f"raw_offset_uv = {1e6 * raw:.1f}")
 
 
-def overload(folder):
-    # device noise is left out, so that the second word differs from the lone conversion only
-    # by what the overload left behind
-    parameter_path, values = parameters(folder)
-    settings = {"noise": 0, "levels": len(OVERLOAD_LEVELS)}
-    for index, level in enumerate(OVERLOAD_LEVELS):
-        settings[f"level_{index}"] = level
-    words = convert(folder, "overload", parameter_path, settings, len(OVERLOAD_LEVELS))
-    lone = convert(folder, "lone", parameter_path, {"noise": 0, "input_dc": OVERLOAD_LEVELS[1]}, 1)
-    exact = OVERLOAD_LEVELS[1] / VREF * HALF * (HALF - 1)
-    print(f"overload_first_word = {words[0].value}")
-    print(f"overload_second_word = {words[1].value}")
-    print(f"lone_word = {lone[0].value}")
-    print(f"second_word_less_exact_counts = {words[1].value - exact:.2f}")
-    print(f"overload_error_counts = {words[1].value - lone[0].value}")
-
-
 def main(argv):
-    actions = {"sndr": sndr, "sweep": sweep, "offset": offset, "overload": overload}
+    actions = {"sndr": sndr, "sweep": sweep, "offset": offset}
     if len(argv) != 2 or argv[1] not in actions:
         print(f"usage: model_bench.py {'|'.join(actions)}", file=sys.stderr)
         return 2

@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -105,8 +106,13 @@ def run_deck(folder, name, text):
     with open(path, "w") as deck:
         deck.write(text)
     log_path = os.path.join(folder, name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    with open(os.path.join(folder, "cpu_seconds.txt"), "a") as times:
+        times.write(f"{name} {seconds:.2f}\n")
     with open(log_path) as log:
         output = log.read()
     if result.returncode != 0:
@@ -255,11 +261,13 @@ xb en enb vdda target2 ota2_copy
 def ota_levels_deck():
     # the servo inductors open both bench loops in ac, so vout / vin at 10 Hz is the
     # incremental gain that holds each output level
+    # keepopinfo keeps the operating point of each ac, so no op of its own is run, and both
+    # copies share one circuit because a mismatch sample draws its devices in netlist order
     levels = " ".join(f"{level:g}" for level in OUTPUT_LEVELS)
     control = f"""
 .control
 set num_threads=1
-set wr_singlescale
+option keepopinfo
 alter @v.xa.vinjp[acmag]=0.5
 alter @v.xa.vinjn[acmag]=0.5
 alter @v.xa.vinjn[acphase]=180
@@ -270,40 +278,61 @@ echo "# level out1 gain1 out2 gain2" > levels.txt
 foreach level {levels}
   alter vtarget1 dc=$level
   alter vtarget2 dc=$level
-  op
-  let out1 = v(xa.outp)-v(xa.outn)
-  let out2 = v(xb.outp)-v(xb.outn)
-  set out1_text = "$&out1"
-  set out2_text = "$&out2"
   ac lin 1 10 10
   let gain1 = mag((v(xa.outp)-v(xa.outn))/(v(xa.ota_inp)-v(xa.ota_inn)))
   let gain2 = mag((v(xb.outp)-v(xb.outn))/(v(xb.inp)-v(xb.inn)))
-  echo "$level $out1_text $&gain1 $out2_text $&gain2" >> levels.txt
+  set gain1_text = "$&gain1"
+  set gain2_text = "$&gain2"
+  setplot previous
+  let out1 = v(xa.outp)-v(xa.outn)
+  let out2 = v(xb.outp)-v(xb.outn)
+  echo "$level $&out1 $gain1_text $&out2 $gain2_text" >> levels.txt
   destroy all
 end
-alter vtarget1 dc=0
-alter vtarget2 dc=0
-
-* phi2 loop gain by voltage and current injection, as in ota1_loop
-ac dec 20 1k 1g
-let tv = -(v(xa.outp)-v(xa.outn))/(v(xa.netp)-v(xa.netn))
-alter @v.xa.vinjp[acmag]=0
-alter @v.xa.vinjn[acmag]=0
-alter @i.xa.iinjp[acmag]=0.5
-alter @i.xa.iinjn[acmag]=0.5
-alter @i.xa.iinjn[acphase]=180
-ac dec 20 1k 1g
-let ix = -(i(v.xa.vinjp)-i(v.xa.vinjn))
-let ti = (1-ix)/ix
-let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
-let loop_db = db(t)
-meas ac crossover_hz when loop_db=0
-echo "crossover_hz = $&crossover_hz"
 echo "levels_done = 1"
 .endc
 .end
 """
     return OTA1_COPY + OTA2_COPY + SUPPLIES + OTA1_INSTANCE + OTA2_INSTANCE + control
+
+
+def ota1_deck():
+    # noise in the phi2 network, so the switches of int1_sc add their own thermal noise
+    # the crossover span lies on the dec 20 grid of a sweep from 1 kHz, and a loop gain under
+    # 0 dB at its start fails
+    return OTA1_COPY + SUPPLIES + OTA1_INSTANCE + """
+.control
+set num_threads=1
+set wr_singlescale
+noise v(xa.netp, xa.netn) v.xa.vinjp dec 20 100 1g
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
+destroy all
+
+* phi2 loop gain by voltage and current injection, as in ota1_loop
+alter @v.xa.vinjp[acmag]=0.5
+alter @v.xa.vinjn[acmag]=0.5
+alter @v.xa.vinjn[acphase]=180
+ac dec 20 1meg 100meg
+let tv = -(v(xa.outp)-v(xa.outn))/(v(xa.netp)-v(xa.netn))
+set voltage_plot = $curplot
+alter @v.xa.vinjp[acmag]=0
+alter @v.xa.vinjn[acmag]=0
+alter @i.xa.iinjp[acmag]=0.5
+alter @i.xa.iinjn[acmag]=0.5
+alter @i.xa.iinjn[acphase]=180
+ac dec 20 1meg 100meg
+let ix = -(i(v.xa.vinjp)-i(v.xa.vinjn))
+let ti = (1-ix)/ix
+let t = ({$voltage_plot}.tv*ti-1)/({$voltage_plot}.tv+ti+2)
+let loop_db = db(t)
+let loop_start_db = loop_db[0]
+meas ac crossover_hz when loop_db=0
+echo "loop_start_db = $&loop_start_db"
+echo "crossover_hz = $&crossover_hz"
+.endc
+.end
+"""
 
 
 def slew_deck():
@@ -330,20 +359,20 @@ echo "slew_current_a = $&slew_current_a"
 """
 
 
-def noise_deck():
-    # phi2 network, so the switches of int1_sc add their own thermal noise to the ota's
-    return OTA1_COPY + SUPPLIES + OTA1_INSTANCE + """
-.control
-set num_threads=1
-set wr_singlescale
-op
-noise v(xa.netp, xa.netn) v.xa.vinjp dec 20 10 1g
-setplot noise1
-wrdata noise_density.txt onoise_spectrum
-echo "noise_done = 1"
-.endc
-.end
-"""
+def level_rows(path):
+    """The rows of one level sweep, which must hold every output level in order."""
+    rows = table(path, 5)
+    levels = [row[0] for row in rows]
+    if len(levels) != len(OUTPUT_LEVELS) or any(abs(a - b) > 1e-9 for a, b in zip(levels, OUTPUT_LEVELS)):
+        raise ParameterError(f"{path}: levels {levels} are not the sweep's {OUTPUT_LEVELS}")
+    return rows
+
+
+def crossover(output):
+    found = figures(output, ["loop_start_db", "crossover_hz"], "ota1")
+    if found["loop_start_db"] <= 0:
+        raise ParameterError(f"ota1: loop gain of {found['loop_start_db']} dB at the start of the crossover span")
+    return found["crossover_hz"]
 
 
 def gain_table(rows, column, prefix):
@@ -451,13 +480,16 @@ def extract(out_path):
     values["seed"] = int(seed)
     values["phase2_s"] = PHASE2_S
 
-    # ota gain tables and the phi2 crossover
+    # ota gain tables
     output = run_deck(folder, "ota_levels", deck_text("model parameters: ota levels", ota_levels_deck(), header, netlist))
-    rows = table(os.path.join(folder, "levels.txt"), 5)
+    figures(output, ["levels_done"], "ota_levels")
+    rows = level_rows(os.path.join(folder, "levels.txt"))
     values.update(gain_table(rows, 1, "ota1"))
     values.update(gain_table(rows, 3, "ota2"))
-    feedback = values["ci1_f"] / (values["ci1_f"] + values["cs1_f"])
-    values["ota1_crossover_hz"] = figures(output, ["crossover_hz"], "ota_levels")["crossover_hz"]
+
+    # phi2 crossover and noise of ota1
+    output = run_deck(folder, "ota1", deck_text("model parameters: ota1 crossover and noise", ota1_deck(), header, netlist))
+    values["ota1_crossover_hz"] = crossover(output)
     values["ota1_tau_s"] = 1 / (2 * math.pi * values["ota1_crossover_hz"])
 
     # slewing, each output branch into Ci1 over Cs1 and the cmfb capacitors
@@ -469,7 +501,7 @@ def extract(out_path):
     values["ota1_slew_vps"] = 2 * current / load
 
     # noise, .noise estimates
-    run_deck(folder, "noise", deck_text("model parameters: ota1 noise", noise_deck(), header, netlist))
+    feedback = values["ci1_f"] / (values["ci1_f"] + values["cs1_f"])
     white, flicker, floor = noise_figures(table(os.path.join(folder, "noise_density.txt"), 2), feedback)
     values["ota1_noise_v"] = white
     values["ota1_flicker_v2"] = flicker

@@ -126,3 +126,73 @@ def test_table_garbled_or_empty_fails(tmp_path):
     path.write_text("# level out1 gain1\n")
     with pytest.raises(ParameterError):
         params.table(str(path), 3)
+
+
+def write_levels(tmp_path, levels):
+    path = tmp_path / "levels.txt"
+    lines = ["# level out1 gain1 out2 gain2"]
+    lines += [f"{level:g} {level:g} 6845.1 {level:g} 209.8" for level in levels]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_level_rows_hold_every_level(tmp_path):
+    rows = params.level_rows(write_levels(tmp_path, params.OUTPUT_LEVELS))
+    assert [row[0] for row in rows] == params.OUTPUT_LEVELS
+    assert rows[0][2] == pytest.approx(6845.1)
+
+
+def test_level_rows_short_or_out_of_order_fail(tmp_path):
+    with pytest.raises(ParameterError):
+        params.level_rows(write_levels(tmp_path, params.OUTPUT_LEVELS[:-1]))
+    swapped = list(params.OUTPUT_LEVELS)
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    with pytest.raises(ParameterError):
+        params.level_rows(write_levels(tmp_path, swapped))
+    path = tmp_path / "levels.txt"
+    path.write_text("# level out1 gain1 out2 gain2\n0 0 6845.1 0\n")
+    with pytest.raises(ParameterError):
+        params.level_rows(str(path))
+
+
+def test_crossover_reads_the_measure():
+    assert params.crossover("loop_start_db = 20.768\ncrossover_hz = 1.13166E+07\n") == pytest.approx(1.13166e7)
+
+
+def test_crossover_below_the_span_or_missing_fails():
+    with pytest.raises(ParameterError):
+        params.crossover("loop_start_db = -3.1\ncrossover_hz = 1.2E+06\n")
+    with pytest.raises(ParameterError):
+        params.crossover("loop_start_db = 20.768\n")
+    with pytest.raises(ParameterError):
+        params.crossover("crossover_hz = 1.13166E+07\n")
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_run_deck_returns_the_log_and_its_cpu_time(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'slew_current_a = 1.1e-05'\n")
+    output = params.run_deck(str(tmp_path), "slew", "title\n.end\n")
+    assert params.figures(output, ["slew_current_a"], "slew") == {"slew_current_a": 1.1e-05}
+    assert (tmp_path / "cpu_seconds.txt").read_text().startswith("slew ")
+
+
+def test_run_deck_failed_ngspice_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'slew_current_a = 1.1e-05'\nexit 1\n")
+    with pytest.raises(ParameterError):
+        params.run_deck(str(tmp_path), "slew", "title\n.end\n")
+
+
+@pytest.mark.parametrize("line", ["Error: measure  left  find(AT) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small"])
+def test_run_deck_error_in_the_log_fails(tmp_path, monkeypatch, line):
+    fake_ngspice(tmp_path, monkeypatch, f"echo '{line}'\necho 'injection_offset_mv = 1000'\n")
+    with pytest.raises(ParameterError):
+        params.run_deck(str(tmp_path), "int1_injection", "title\n.end\n")
