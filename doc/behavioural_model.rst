@@ -59,7 +59,7 @@ Parameters
      - each OTA in its phi2 network with bench servos, incremental gain at 10 Hz for differential outputs from -0.9 to +0.9 V in 50 mV steps
      - error e(v) = integral of dv / A(v) from 0, linear between points and beyond the ends; the swing ends where the gain falls under 20 dB or the servo lets go
    * - ``ota1_tau_s``
-     - phi2 loop-gain crossover by voltage and current injection, as in ``ota1_loop``
+     - phi2 loop-gain crossover by voltage and current injection from 1 to 100 MHz, as in ``ota1_loop``
      - tau = 1 / (2 pi f_c)
    * - ``ota1_slew_vps``
      - output current of ``ota1`` with its outputs held at 0.6 V and the input pair overdriven
@@ -83,7 +83,43 @@ Parameters
      - ``SIGNOFF_SEED``, or 1 when it is not set
      - every noise stream
 
-The noise fit leaves out the 1 / f^2 part, because it is the leakage current of the off switches integrated on Ci1 in the ``.noise`` analysis, which the sampled loop sees as a small input current. Fitted at 100 Hz alone, it had raised the flicker term by a factor of 2.6 at the fast corner. Reset residue can be given as ``int1_reset_residue_v`` and ``int2_reset_residue_v`` and is 0 unless set. One run of ``model/params.py`` costs about 75 CPU-seconds.
+The noise fit leaves out the 1 / f^2 part, because it is the leakage current of the off switches integrated on Ci1 in the ``.noise`` analysis, which the sampled loop sees as a small input current. Fitted at 100 Hz alone, it had raised the flicker term by a factor of 2.6 at the fast corner. Reset residue can be given as ``int1_reset_residue_v`` and ``int2_reset_residue_v`` and is 0 unless set.
+
+Parameter decks
+---------------
+
+``model/params.py`` runs six ngspice decks in ``$SIGNOFF_DIR/params/`` and writes the CPU time of each to ``cpu_seconds.txt`` there. The level sweep keeps the operating point that each ``ac`` analysis solves (``option keepopinfo``), so every level costs one operating point. Both OTA copies stay in one circuit, because a mismatch sample draws its devices in netlist order, and a deck with the ``ota2`` copy alone gives that copy another sample. The three offset decks are the CI benches as they stand. Each computes little beyond its parameter, and the 90 ns that ``int1_injection`` runs past its last measurement (at 6.51 us) are about 1 % of its time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 62 18
+
+   * - Deck
+     - Simulation
+     - CPU-seconds at tt
+   * - ``ota_levels``
+     - both OTA copies, one ``ac`` point at 10 Hz at each of the 37 output levels
+     - 22.2
+   * - ``ota1``
+     - ``.noise`` of the ``ota1`` copy from 100 Hz to 1 GHz, and its phi2 loop gain from 1 to 100 MHz in two ``ac`` runs
+     - 1.2
+   * - ``slew``
+     - operating point of ``ota1`` with the input pair overdriven
+     - 0.35
+   * - ``ota1_offset``
+     - ``benches/ota1_offset.sp``, one operating point
+     - 0.43
+   * - ``comparator_offset``
+     - ``benches/comparator_offset.sp``, 18 us of bisection
+     - 5.7
+   * - ``int1_injection``
+     - ``benches/int1_injection.sp``, 6.6 us of both integrators with the clock generator and the comparator
+     - 26.2
+   * - total
+     -
+     - 56
+
+The times come from ``signoff sim signoff/halfcyclechopadc.toml model_sndr --corner tt`` on commit d42ae5d, on a machine shared with other simulations, and they vary by up to a third between runs. Every operating point of the level sweep takes about 1,000 Newton iterations, most of them in gmin stepping. The operating point of ``int1_injection`` takes about 3,200, because gmin and source stepping both fail there and ngspice finds it by a transient.
 
 Command lines
 -------------
@@ -115,11 +151,9 @@ Benches
    * - Bench
      - Run and figures
    * - ``model_sndr``
-     - 2,048 words of a -6 dBFS tone (0.3 V peak) with 211 periods in the record (100.6 Hz). The tone is coherent, so the spectrum is taken without a window and every bin but DC and bin 211 counts as noise and distortion (``tools/spectrum.py``). Prints ``sndr_db`` and the noise estimates.
+     - 2,048 words of a -6 dBFS tone (0.3 V peak) with 211 periods in the record (100.6 Hz). The tone is coherent, so the spectrum is taken without a window and every bin but DC and bin 211 counts as noise and distortion (``tools/spectrum.py``). Prints ``sndr_db`` and the noise estimates. The bench then runs a conversion at 0.72 V (1.2 times full scale) followed by one at +0.25 V, and a lone conversion of +0.25 V, on the same parameters and without device noise. ``overload_error_counts`` is the second word less the lone one.
    * - ``model_offset``
      - 32 words at 0 V. ``offset_uv`` is the mean chopped word as an input, ``raw_offset_uv`` the mean input of half A alone.
-   * - ``model_overload``
-     - a conversion at 0.72 V (1.2 times full scale) and then one at +0.25 V, and a lone conversion of +0.25 V, without device noise. ``overload_error_counts`` is the second word less the lone one.
    * - ``model_sweep``
      - ``make sndr-sweep`` (``long/sndr_sweep.toml``): ``model_sndr`` at ten amplitudes from -80 to -1 dBFS, at tt
 
@@ -128,7 +162,7 @@ The planted fault ``tests/faults/int1_ci_fifth.patch`` draws Ci1 at the size of 
 Results
 -------
 
-The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on commit 0b8fa2a, and the clean-clone CI runs of commits 595fcec and 26d0c9c gave the same figures. The noise terms are estimates.
+The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on commit 0b8fa2a, and the clean-clone CI runs of commits 595fcec and 26d0c9c gave the same figures. ``model_sndr`` on commit d42ae5d, which runs the overload conversions as well, gave the same figures at all three corners. The noise terms are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +214,7 @@ The figures come from the model with parameters from the extracted first-integra
      - 0.75, 0.70
      - 0.80, 0.75
 
-The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.1 dB without the flicker term and 94.8 dB without any noise term, against 81.4 dB with every term (the run file of ``model_sndr`` at tt run again with ``ota1_flicker_v2 = 0`` and with ``noise = 0``). The 2,048 words take about 10 CPU-seconds of the model, and a whole ``model_sndr`` run 90 to 124 CPU-seconds. The flicker density is about 2.7 times the 200 nV/rtHz of the error budget (``doc/error_budget.rst``). The lone +0.25 V word lies 13.3 counts under the exact value, close to the 10 counts by which ``conv_full`` on transistors lies under the ideal loop.
+The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.1 dB without the flicker term and 94.8 dB without any noise term, against 81.4 dB with every term (the run file of ``model_sndr`` at tt run again with ``ota1_flicker_v2 = 0`` and with ``noise = 0``). The 2,048 words take about 10 CPU-seconds of the model, and a whole ``model_sndr`` run with the overload conversions 69 CPU-seconds at tt on commit d42ae5d. The flicker density is about 2.7 times the 200 nV/rtHz of the error budget (``doc/error_budget.rst``). The lone +0.25 V word lies 13.3 counts under the exact value, close to the 10 counts by which ``conv_full`` on transistors lies under the ideal loop.
 
 SNDR against amplitude
 ----------------------
