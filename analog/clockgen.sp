@@ -42,8 +42,8 @@ xs2n a2_stack vbn request2_n vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p p
 * early phase 1, nor of clk and the ramp
 * strong pull-up and weak ramp input, so p1e rises high on the falling ramp, ahead of p1d.
 * clk alone ends it, and that edge sets the sample.
-xe1_p1 e1_stack clk vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xe1_p2 p1e p1db e1_stack vdda sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xe1_p1 e1_stack clk vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xe1_p2 p1e p1db e1_stack vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xe1_n1 p1e clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xe1_n2 p1e p1db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -80,6 +80,8 @@ xp1x_p p1x p1xb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 xp1x_n p1x p1xb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pr and prb, delayed phase 1 while rst is high
+* the reset stays closed until the input and dac switches have opened, so it takes up
+* the charge that they inject and the first integrator starts phase 2 from zero
 xprb_p1 prb p1d vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xprb_p2 prb rst vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xprb_n1 prb p1d prb_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

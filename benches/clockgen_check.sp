@@ -95,10 +95,12 @@ foreach start 12.5 16.5
   if $start = 12.5
     set high1 = ( p1e p1d p1s pr )
     set delayed1 = ( p1d p1s pr )
+    set delayedlow1 = ( p1db p1sb prb )
     set low1 = ( p1db p1sb prb )
   else
     set high1 = ( p1e p1d p1x pr )
     set delayed1 = ( p1d p1x pr )
+    set delayedlow1 = ( p1db p1xb prb )
     set low1 = ( p1db p1xb prb )
   end
   let begin2 = $start*1e-6
@@ -162,6 +164,10 @@ foreach start 12.5 16.5
     meas tran edge when v($node)=$&half rise=1 td=$&begin1
     let missing = missing + (edge lt 0)
     let off1 = off1 + (edge - off1)*(edge gt off1)
+  end
+  foreach node $delayedlow1
+    let edge = -1
+    meas tran edge when v($node)=$&half rise=1 td=$&begin1
     let delay = 1e9*(edge - off1e)
     let early_delay_ns = early_delay_ns + (delay - early_delay_ns)*(delay lt early_delay_ns)
   end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it: headroom and range at the worst corner, stability with the real loads, the sequencer's behaviour across half edges and sleep, and the CPU time of the longest transistor run. Each finding below was fixed in the plan or in the circuit. A second set of cases (rows 8 to 10) was worked on the plan later and each case was checked against the circuit.
+The plan was reviewed before design work by working concrete cases through it: headroom and range at the worst corner, stability with the real loads, the sequencer's behaviour across half edges and sleep, and the CPU time of the longest transistor run. Each finding below was fixed in the plan or in the circuit. A second set of cases (rows 8 to 10) was worked on the plan later and each case was checked against the circuit. Row 16 comes from the review of the plan for the transient cost.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 6
      - A clock generator gated at its drivers keeps toggling its internal load with EN low, and the leakage of long devices at 85 C exceeds the power-down budget.
      - a row fails at every corner
-     - EN gates CLK in the first gate after the pin, the clock logic sits behind a PMOS header and every block cuts its DC paths with a short-channel device.
+     - EN gates CLK in the first gate after the pin, the clock generator's logic is static and holds every phase off in power-down while its bias-fed current sources are cut with the bias, and every block cuts its DC paths with a short-channel device.
      - ``powerdown`` at every corner at 85 C with CLK running.
    * - 7
      - With 40 uA in the first OTA, slewing a full-scale step alone takes 70 to 120 ns, and a weak-inversion pair settles in about 450 ns, over the 400 ns row.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 10
      - With EN low, clock drivers behind the header lose their supply and the complementary phases fall, so the PMOS halves of the straight and crossed input switches conduct together and load the sensor through the sampling nodes.
      - the sensor is loaded in sleep
-     - The last driver stage of every phase runs from unswitched VDDA with its inputs clamped by EN, so every switch stays off.
+     - Every gate of the clock generator runs from unswitched VDDA, and EN holds both ramp nodes high in power-down, so every phase and every complement rests at its off level.
      - ``powerdown`` starts with EN low, so the header's output is discharged, and holds the sensor and reference currents in sleep (rows ``sleep_input_current`` and ``sleep_reference_current``); ``clockgen_check`` counts outputs at a wrong level with EN low (row ``clock_sleep_levels``).
    * - 11
      - A 45-cycle conversion window stops with "timestep too small" when the largest time step goes from 20 to 100 ns, or when each clock edge is drawn as one 5 ns ramp, so the conversion converges only at one step size.
@@ -87,3 +87,8 @@ The plan was reviewed before design work by working concrete cases through it: h
      - the technique is not shown
      - ``conv_full`` records every decision of its conversion, and the row ``chop_residue`` runs it at two fixed mismatch seeds (``make chop-residue``, outside CI for its time). The record gives the raw offset of one half and the chopped word's distance from the ideal loop's word for the same input and offset. Short mismatch benches give the OTA, comparator and charge-injection offsets at 12 seeds.
      - ``make chop-residue`` (two seeds of ``conv_full``); rows ``ota1_offset``, ``comparator_offset`` and ``int1_injection`` (12 seeds each).
+   * - 16
+     - Removing every time point that the clock generator sets still leaves about 1.7 CPU seconds a cycle at 293 devices, and the low-voltage circuits add at least 40 devices, so 1.5 CPU seconds a cycle cannot be reached and CI would pass 120 minutes on a 2-core machine.
+     - CI time target unreachable
+     - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, the transient decks use KLU, and the model benches extract their parameters once for each corner and seed.
+     - The window's accepted and rejected points, iterations and CPU seconds a cycle before and after are in the README and ``doc/transient_window.rst``, together with a window whose clock comes from ideal sources; ``.ci/run`` prints its wall and CPU time; one clean-clone run on two cores is recorded in the README.

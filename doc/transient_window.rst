@@ -12,6 +12,93 @@ Each largest step (20, 50 and 100 ns) is run with both clock forms. A segmented 
 Results
 -------
 
+``make window`` at tt on the netlists of commit ffd3456, with the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator and KLU in the conversion decks. Every block other than the first integrator is a schematic, and ``ota1`` and ``int1_sc`` come from their extracted layouts as in every bench. The six variants ran three at a time while other simulations shared the machine. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
+
+======================  ===============  =====  ===============  ===============  =================
+Variant                 Completed        CPU s  Accepted points  Rejected points  Newton iterations
+======================  ===============  =====  ===============  ===============  =================
+window_ramp_20n         no, 9.5015 us    22     3232             1266             36388
+window_ramp_50n         yes              128    17151            7183             94841
+window_ramp_100n        yes              123    16983            7283             95009
+window_segmented_20n    yes              125    20838            6594             99312
+window_segmented_50n    yes              134    19986            6606             98171
+window_segmented_100n   no, 36.000 us    108    15783            5251             158046
+======================  ===============  =====  ===============  ===============  =================
+
+``window_ramp_20n`` stopped 1.5 ns into a rising clock edge and ``window_segmented_100n`` exactly on the first corner of a falling edge, both with "timestep too small, cause unrecorded", which are the two kinds of stop described below. The segmented 20 ns variant is the committed deck cut to 45 cycles. It needs 463 accepted and 147 rejected points and 2,207 Newton iterations a cycle, against 521, 157 and 2,266 before the clock generator was redesigned.
+
+The same window on the first netlist of the new clock generator (2 um pull-ups in its early-phase gates, the old comparator, no KLU) stopped ``window_ramp_50n`` and ``window_ramp_100n`` at 28.5015 us, 1.5 ns into a rising edge, and completed the other four. So the stops stayed with the new clock gate at the pin, and they still move between variants with small changes of the netlist.
+
+Cost of a cycle
+---------------
+
+Every figure in this section is a 45-cycle window at tt with the extracted first integrator. Pairs that are compared ran side by side, because the CPU time of one netlist moves by up to 18 % with the load on the machine while the counts repeat exactly.
+
+Without a clock generator
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of the segmented 20 ns window on the netlists of commit ac10794 had the 84 MOS of ``clockgen`` removed, and each of its outputs (ena, enb, the twelve phases and complements) came from a ``pwl`` source. Every source edge took 0.5 ns and was centred on the 50 % crossing that the real generator gave in a reference run of the same window, so the switches saw the same phases, including the reset and chop sequence. Both copies completed, and the 21 comparator decisions of the window were the same in both. The copy is not a bench. It bounds what any clock generator can save.
+
+===================================  =========  ===============  ===============  =================  ===========
+Window, per cycle                    PSP MOS    Accepted points  Rejected points  Newton iterations  CPU s
+===================================  =========  ===============  ===============  =================  ===========
+with the four-stage generator        285        520.9            157.2            2,266              3.97, 4.50
+outputs from sources                 201        503.1            52.9             1,706              2.08, 2.11
+===================================  =========  ===============  ===============  =================  ===========
+
+The two CPU figures are two batches. Removing the generator leaves the accepted points almost as they were and removes two thirds of the rejected points and a quarter of the iterations. The points of a cycle are set by the switches and the amplifiers, and the generator's own edges add rejected steps. The 285 PSP devices are ngspice's inventory of the window. The 293 quoted in the older sections below count the eight NMOS delay loads that MIM capacitors replaced.
+
+Redesigned clock generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock generator now has 49 MOS in place of 84. Each phase has one node that the bias currents ramp down at its start and up at its end, and the early phase, the delayed phase and the gated phases tap that ramp at different levels. Its rejected points did not fall as far as its device count.
+
+==================================  ============  =============  =============  ================
+Window (segmented 20 ns), per       commit        new            commit         outputs from
+cycle                               ac10794       generator      ffd3456        sources
+==================================  ============  =============  =============  ================
+clock generator, comparator         84, 51 MOS    49, 51 MOS     49, 44 MOS     none, 51 MOS
+KLU                                 no            no             yes            no
+PSP MOS                             285           250            243            201
+Accepted points                     521           458            463            503
+Rejected points                     157           145            147            53
+Newton iterations                   2,266         2,182          2,207          1,706
+CPU s, first batch                  4.60          3.89
+CPU s, second batch                 4.11                         2.78
+==================================  ============  =============  =============  ================
+
+In the first batch the new generator (its first netlist, with 2 um pull-ups in the early-phase gates) saved 15 % of the CPU time against the old netlist, almost all of it from the 35 devices, since the iterations fell by 4 % only. KLU, given to each transient deck in ``benches/`` with ``.option klu`` (it stays out of the shared options because it breaks ``.noise``), took 146 to 134 CPU seconds on the window in a pair of its own, 8 % less, with the same counts to within 0.1 %. In the second batch the netlist of commit ffd3456 took 32 % less CPU time than that of commit ac10794. On a quiet machine the old netlist needed 3.39 to 3.46 CPU seconds a cycle, which puts the present one near 2.3.
+
+``conv_full`` at tt in a full ``signoff run`` of the main configuration on a clone of commit 1a0c419 took CONVFULL.
+
+The aim of 2.0 CPU seconds a cycle is not met, and three attempts are recorded:
+
+1. The lean clock generator (84 to 49 MOS) saved 15 %.
+2. The comparator lost 7 MOS (y is taken from its set-reset latch, and the plus select needs no gate of its own), and KLU went into every transient deck. Together with the first attempt the window fell by 32 %.
+3. Single-ramp clock edges, which cut the accepted points by 18 %, raised the rejected points by 9 % and left the iterations within 5 % and the CPU time within the noise (second table above, ``window_ramp_50n`` against ``window_segmented_20n``), and a single-ramp variant still stops. The benches keep the segmented edges.
+
+The bound shows why 2.0 is out of reach of the clock generator. On the netlist of commit ac10794 one iteration cost about 1.5 ms of CPU on a quiet machine, 5.4 us a device, and KLU takes about 8 % of that. With 243 devices a cycle of 2.0 CPU seconds allows about 1,690 iterations, which is below the 1,706 that the converter needs when its clock comes from ideal sources. The generator adds 500 iterations a cycle through its rejected steps, and a generator that added none would still leave the cycle at about 2.0 seconds. Below that, devices must leave the amplifiers, the switch networks or the bias.
+
+Where the stops are
+-------------------
+
+Every stop seen on this window and on the converter benches falls in one of two places:
+
+- Between 1.3 and 2.2 ns into a single-ramp clock edge, where the pin passes the switching point of the clock gate. This stopped ``conv_full`` at tt at 731.5 us, ``conv_selftest`` at fast at 54.50 us and ``wakeup`` at slow at 37.0017 us, all with single-ramp edges, and ``window_ramp_20n`` in the earlier run.
+- Exactly on the first corner of a falling clock edge, which is also where the repeating clock source starts its period, after a run of largest steps, with the pin at VDD and the logic idle. ``window_ramp_50n``, ``window_ramp_100n`` and the earlier ``window_segmented_100n`` stop there.
+
+The ten-segment edges avoid the first kind at 20 ns, because the breakpoints of the segments keep every step across the gate threshold at 0.5 ns.
+
+With the new clock generator the stops fall in the same two places. The pin now drives the clock gate (``xgate_p1``, ``xgate_n1``), the early phase 1 gate (``xe1_p1``, ``xe1_n1``) and the phase 2 ramp's pull-up (``xa2_p1``). A scratch copy of that first netlist took the sequencer's clock from a kit buffer (``sg13g2_buf_1`` on VDDD) in place of the pin, so that the ``adc_bridge`` saw a sharp edge. ``window_ramp_50n`` and ``window_ramp_100n`` then stopped earlier, at 13.0015 and 14.0015 us, 1.5 ns into a falling edge. There the pin is at 0.84 V, above the buffer's threshold, so the buffer and the bridge had not switched. The stop needs no event in the logic, only the PMOS at the pin starting to conduct. The device that gives the first NaN is still not found.
+
+Earlier netlists
+----------------
+
+The sections below describe the netlists before the clock generator was redesigned (commits 96ec1e6 to ac10794).
+
+Results on commit 96ec1e6
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Schematic of the blocks other than the first integrator, whose core (``ota1``, ``int1_sc``) is simulated from its extracted layout as in every bench, ``make window`` at tt on the netlists of commit 96ec1e6 (d_cosim delay 100 ps, sequencer precision 1 ns), two variants at a time while other simulations shared the machine. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
 
 ======================  =========  =====  ===============  ===============  =================
@@ -29,18 +116,8 @@ window_segmented_100n   yes        156    22264            7083             1004
 
 Before the MIM loads of the clock delay stages and the supply tracks beside the first integrator's input lines, the same target stopped ``window_ramp_50n`` at 43.000 us and ``window_ramp_100n`` at 31.000 us and completed the other four variants. A run before that stopped ``window_ramp_20n`` at 37.5013 us and ``window_segmented_100n`` at 38.000 us. The segmented 100 ns window with the schematic first integrator in place of the extracted one (a scratch configuration without the ``layout`` keys) also completed, with 22768 accepted and 7752 rejected points, so the set of stopping variants moves with small changes of the netlist while the kind of stop stays.
 
-Where the stops are
--------------------
-
-Every stop seen on this window and on the converter benches falls in one of two places:
-
-- Between 1.3 and 2.2 ns into a single-ramp clock edge, where the pin passes the switching point of the clock gate. This stopped ``conv_full`` at tt at 731.5 us, ``conv_selftest`` at fast at 54.50 us and ``wakeup`` at slow at 37.0017 us, all with single-ramp edges, and ``window_ramp_20n`` in the earlier run.
-- Exactly on the first corner of a falling clock edge, which is also where the repeating clock source starts its period, after a run of largest steps, with the pin at VDD and the logic idle. ``window_ramp_50n``, ``window_ramp_100n`` and the earlier ``window_segmented_100n`` stop there.
-
-The ten-segment edges avoid the first kind at 20 ns, because the breakpoints of the segments keep every step across the gate threshold at 0.5 ns.
-
-What the stop on a corner is
-----------------------------
+What the stop on a corner was
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The stop of ``window_ramp_100n`` at 31.000 us was taken apart with scratch copies of its deck (``build/work/window/x``), run with ngspice in the directory that ``signoff sim`` prepares. None of them is a bench. The results:
 
@@ -53,7 +130,7 @@ The stop of ``window_ramp_100n`` at 31.000 us was taken apart with scratch copie
 So the stop is a NaN that appears after the corner, with attempts that run to the limit at every step size, from a state whose values are all finite, and it goes away when the clock is held or an element at the clock gate is changed by 10 % at that instant. The NaN therefore comes from the clock gate at the pin (``xgate_p1``, ``xgate_n1`` and ``request1`` in ``clockgen``), but which device first produces it is not known. The elements on the pin are ``rclk``, the gates of ``xgate_p1`` and ``xgate_n1`` in ``clockgen`` (PSP, with internal gate nodes) and the input of the ``adc_bridge``, which loads no matrix entry.
 
 Changes that did not remove the stops
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each was run on the window or on the bench named, at the corner given.
 
@@ -102,13 +179,13 @@ same 5 ns edges in place of the repeating         falling corner, so the period 
 
 The 2 ns delay has a reason of its own. The logic sees an input only when the analog time passes its next whole nanosecond, so its outputs come dated up to one accepted step in the past, and with a delay shorter than that age d_cosim sets a breakpoint behind the accepted point and the step is taken again. The runs above show that this is not the cause of the stops, so the delay stays at 100 ps.
 
-Cost
-----
+Cost of the four-stage generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cost of a conversion was attacked five times. Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS but overlapped p1d and p2d at wake-up at slow. Single-ramp clock edges cut the accepted points from 526 to 468 a cycle while the rejected points rose to 179, and they stop runs as shown above. Trapezoidal integration (``method=trap`` in the window decks, run with ``signoff sim`` on a configuration that includes the project's) cut the accepted points by a third with single ramps but stopped the segmented window at 12.01 us. These three are withdrawn. The fourth, MIM loads on the four delay stages, is in the design and saves about 3 % of the CPU time. The fifth, a charge tolerance at ngspice's default floor with KLU, stopped the full conversion and is withdrawn.
 
 Where the time goes
-~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^
 
 The figures below come from the segmented 20 ns window at tt with the extracted first integrator, one copy of the deck through ``signoff sim`` for each variant, three variants at a time. The window holds 293 PSP devices (92 in ``clockgen``, 51 in ``comparator``, 45 in the extracted ``ota1``, 31 each in ``int1_sc`` and ``int2_sc``, 19 in ``bias``, 12 in ``ota2`` and 12 in the three kit buffers). Of the 160 CPU seconds of the committed netlists before the change, 134 are device evaluation, 13 are LU factorisation and the rest is solving, truncation and the co-simulation, so one Newton iteration costs about 1.25 ms.
 
@@ -117,7 +194,7 @@ The accepted points of the conversion cycles gather at the edges. Per cycle, the
 To find which block sets the step, a copy of the window saved every node from 28 to 31 us. For each accepted step the node with the largest third-difference estimate of the truncation error, taken relative to 1e-4 of its level, was counted against its block. This is an estimate, because ngspice judges the charges of the devices and not the node voltages. Of the 499 steps a cycle below 15 ns, the estimate puts 268 on ``clockgen``, 58 on ``comparator``, 57 on ``int2_sc``, 50 on ``ota1``, 35 on the phase and select wires between blocks, 18 on ``int1_sc`` and 9 on ``ota2``. Inside ``clockgen`` the two delay chains set 130 steps, the pin gate and header 36, the phase requests 55, the drivers 27 and the late inverters 20.
 
 Fourth attempt
-~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^
 
 The eight NMOS gate capacitors (2/3 um) of the delay stages were replaced by 6.8 x 6.8 um MIM capacitors, and the four stages a chain stay. A MIM capacitor is linear and needs no device evaluation. It does not follow the transistor corner, and bcs lowers it by 10 %, so the delay spreads further over corners than with gate loads. At 6.0 um, which gave the old 7.51 ns gap at tt, the gap at ff, 1.32 V and -40 C fell to 4.54 ns. At 6.8 um it is 5.38 ns there, against 5.14 ns before.
 
@@ -149,7 +226,7 @@ active power (mW)          active          0.092  0.081  0.105              0.09
 ``conv_selftest`` gives the words 412 and -248 at every corner, an error of -0.134 % of Vref as before, and ``conv_edge`` at tt gives 784 and -784 (-0.97 %). ``int1_step`` settles in 171, 215 and 135 ns with a 240.7, 240.8 and 240.5 mV step. The wake-up at slow takes one cycle longer, within the 20 us row and the 10 us stretch row. The last three rows of the before column are the CI figures in the README. The fast -40 C column of the gap is ``clockgen_check`` at the fast corner with its cold row, and the crossing ``fast_cold_high`` of ``crossings/crossings.toml`` reads the same 5.38 ns. The planted fault with minimum-length delay stages gives a 2.20 ns gap at tt and still fails the row.
 
 Solver settings
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 Each setting was added to a copy of the window with the MIM loads and run with ``signoff sim``, three copies at a time. The counts repeat exactly from run to run, but the same netlist took 3.46 CPU seconds a cycle in the first batch and 4.08 in the last, so the CPU seconds compare only within one batch. These are figures only, and none of the settings is in the benches.
 
@@ -171,7 +248,7 @@ KLU halves the factorisation time (12.0 to 6.9 s) and leaves the counts alone, w
 The floor of the charge tolerance sets most of the steps. ngspice takes the larger of reltol times the device charge and reltol times chgtol as the allowed charge error, so with reltol at 1e-4 every charge under 10 fC is held to 1e-18 C a step, ten times tighter than with ngspice's default reltol of 1e-3. With chgtol at 1e-13 the window needs 40 % fewer accepted points and 32 % fewer iterations, and ``conv_selftest`` at tt gives the same words, 412 and -248. At 1e-12 the window stopped at 3.14 us with "timestep too small". A looser charge tolerance would therefore need every corner and the edge conversions before it could be weighed, and even with KLU it leaves 2.3 CPU seconds a cycle.
 
 Fifth attempt
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 With reltol at 1e-4, chgtol at 1e-13 gives the same charge floor a step (1e-17 C) as ngspice's defaults, while the relative tolerance stays ten times tighter. ``conv_full`` was run at tt with ``.options klu chgtol=1e-13`` added to a copy of the deck (``signoff sim`` on a configuration that includes the project's, extracted first integrator). It stopped at 335.012 us, 12 ns after a falling clock corner, with "timestep too small, trouble with node en". The same setting stops two of the six window variants (table above). The setting is withdrawn, and the benches keep ngspice's chgtol.
 
