@@ -8,43 +8,48 @@ xenb_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xenb_p enb en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clock gate at the pin
-* request2_n is low while clk and en are high, and high in power-down
+* request2_n is low while clk and en are high, and high in power-down. this gate is the only
+* load of the pin, because a pin that also drove gates whose outputs move on the ramps took
+* their kicks through the gate capacitance and stopped the transient solver there.
 xgate_p1 request2_n clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgate_p2 request2_n en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgate_n1 request2_n clk gate_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgate_n2 gate_stack en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* request2 is high while clk and en are high
+xrequest_n request2 request2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrequest_p request2 request2_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * phase 1 ramp, p1db
-* nand of request2_n and p2db, both edges starved from the bias. it falls after phase 2 has
-* ended and rises after clk, and the gates behind it tap it at different levels, so one ramp
-* sets the gap, the early to delayed order at both edges and the delayed end of phase 1.
-* the bias currents track the supply, which keeps every gap from 0.72 to 1.32 v.
-* en holds it high in power-down, where both starving devices are off.
+* it falls after phase 2 has ended and rises after clk, both on bias currents, and the gates
+* behind it tap it at different levels, so one ramp sets the gap, the early to delayed order
+* at both edges and the delayed end of phase 1. the bias currents track the supply, which
+* keeps every gap from 0.72 to 1.32 v. en holds it high in power-down, where the bias is off.
 xa1_en p1db en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 1.5 uA, three quarters of the bias branch
-xs1p s1p vbp vdda vdda sg13_lv_pmos w=3.6u l=2u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
-xa1_p1 p1db request2_n s1p vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa1_p2 p1db p2db s1p vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa1_p1 p1db request2_n ramp_source vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* on only while p2db is low, when p1db is high already, so it needs no starving
+xa1_p2 p1db p2db vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa1_n1 p1db p2db a1_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa1_n2 a1_stack request2_n s1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1.6 uA from the 2 uA ota current-source diode
-xs1n s1n vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1.6 uA from the 2 uA ota current-source diode, returned through request2, which is low
+* only while clk is low and en is high
+xs1n a1_stack vbn request2 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * phase 2 ramp, p2db
-* its pull-down ends in request2_n, whose own stack is the clk and en half of the nand
 xa2_en p2db en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2p s2p vbp vdda vdda sg13_lv_pmos w=3.6u l=2u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
-xa2_p1 p2db clk s2p vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2_p2 p2db p1db s2p vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2_p1 p2db request2 ramp_source vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2_p2 p2db p1db vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa2_n1 p2db p1db a2_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs2n a2_stack vbn request2_n vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* early phase 1, nor of clk and the ramp
+* rising current of both ramps, 1.5 uA, three quarters of the bias branch
+* request2 and request2_n let only one ramp draw on it at a time
+xs_p ramp_source vbp vdda vdda sg13_lv_pmos w=3.6u l=2u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+
+* early phase 1, nor of request2 and the ramp
 * strong pull-up and weak ramp input, so p1e rises high on the falling ramp, ahead of p1d.
-* clk alone ends it, and that edge sets the sample.
-xe1_p1 e1_stack clk vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* request2 alone ends it, and that edge sets the sample.
+xe1_p1 e1_stack request2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xe1_p2 p1e p1db e1_stack vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xe1_n1 p1e clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xe1_n1 p1e request2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xe1_n2 p1e p1db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * delayed phase 1
@@ -92,9 +97,8 @@ xpr_n pr prb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * wire estimates
 cw_request2_n request2_n vss 2f
 cw_gate_stack gate_stack vss 2f
-cw_s1p s1p vss 2f
-cw_s1n s1n vss 2f
-cw_s2p s2p vss 2f
+cw_request2 request2 vss 2f
+cw_ramp_source ramp_source vss 2f
 cw_a1_stack a1_stack vss 2f
 cw_a2_stack a2_stack vss 2f
 cw_e1_stack e1_stack vss 2f

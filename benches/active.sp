@@ -30,10 +30,6 @@ xdut inp inn refp refn clk en st rst_n
 + dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdda vddd 0 adc_top
 
-* klu halves the factorisation time of a transient, and stays out of the shared options
-* because it breaks .noise
-.option klu
-
 .control
 save i(vdda) i(vrefp) i(vrefn) v(vdda)
 * xspice devices would cut trtol to 1 and triple the time steps, so the analog default is kept

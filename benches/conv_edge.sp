@@ -33,10 +33,6 @@ xdut inp inn refp refn clk en st rst_n
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdda vddd 0 adc_top
 cload_drdy drdy 0 10f
 
-* klu halves the factorisation time of a transient, and stays out of the shared options
-* because it breaks .noise
-.option klu
-
 .control
 save v(vdda) v(drdy) v(xdut.rst) v(xdut.y) v(dout19) v(dout18) v(dout17) v(dout16) v(dout15)
 + v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)

@@ -60,10 +60,6 @@ cw_dnb dnb 0 10f
 * operating point found none for them without 100 Gohm to ground on every node (int1_step)
 .option rshunt=1e11
 
-* klu halves the factorisation time of a transient, and stays out of the shared options
-* because it breaks .noise
-.option klu
-
 .control
 save v(v1p) v(v1n) v(p1e)
 tran 10n 223.8u 20u 20n

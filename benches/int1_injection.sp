@@ -40,10 +40,6 @@ xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc vbn
 + p1e p1d p1db p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int2
 xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda 0 comparator
 
-* klu halves the factorisation time of a transient, and stays out of the shared options
-* because it breaks .noise
-.option klu
-
 .control
 set num_threads=1
 save vdda p2e xint1.xsc.tp xint1.xsc.bp xint1.xsc.tn xint1.xsc.bn

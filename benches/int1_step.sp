@@ -47,10 +47,6 @@ xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda 0 comparator
 * and moves no figure of this bench.
 .option rshunt=1e11
 
-* klu halves the factorisation time of a transient, and stays out of the shared options
-* because it breaks .noise
-.option klu
-
 .control
 save v(v1p) v(v1n) v(p2e)
 tran 1n 24u 18u 2n

@@ -31,10 +31,6 @@ xdut inp inn refp refn clk en st rst_n
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdda vddd 0 adc_top
 cload_drdy drdy 0 10f
 
-* klu halves the factorisation time of a transient, and stays out of the shared options
-* because it breaks .noise
-.option klu
-
 .control
 save v(clk) v(en) v(xdut.xbias.ra) v(xdut.xbias.rb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 * xspice devices would cut trtol to 1 and triple the time steps, so the analog default is kept

@@ -47,7 +47,7 @@ which builds the logic and the layouts and then calls ``signoff sim crossings/cr
 Results
 -------
 
-The figures below are from one run of ``make crossings`` (``signoff sim crossings/crossings.toml`` with the benches above, ``-j 2 --out build/crossings``) on the extracted first integrator and the schematics of the other blocks, with the files of commit 5e696f7: the supply tracks beside the first integrator's input lines, the MIM-loaded delay stages of ``clockgen`` and ``int1_step`` with ``rshunt=1e11``.
+The figures below are from one run of ``make crossings`` (``signoff sim crossings/crossings.toml`` with the benches above, ``-j 2 --out build/crossings``) on the extracted first integrator and the schematics of the other blocks, with the files of commit 8937ee6: the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator and KLU in the transient decks.
 
 .. list-table::
    :header-rows: 1
@@ -90,31 +90,31 @@ The figures below are from one run of ``make crossings`` (``signoff sim crossing
      - ``ota2_loop``
    * - first integrator settling to 0.1 % (ns)
      - at most 400
-     - 148.5
-     - 141.1
-     - 136.9
-     - 191.5
+     - 144.1
+     - 142.1
+     - 132.0
+     - 190.6
      - ``int1_step``
    * - first-integrator step, full-scale input (mV)
      - 235.2 to 244.8
-     - 240.3
-     - 240.4
-     - 240.7
-     - 240.2
+     - 240.8
+     - 240.5
+     - 241.1
+     - 240.5
      - ``int1_step``
    * - smallest non-overlap gap (ns)
      - at least 5
-     - 9.61
-     - 5.38
-     - 9.55
-     - 8.44
+     - 11.27
+     - 18.80
+     - 14.08
+     - 17.88
      - ``clockgen_check``
    * - early to delayed phase (ns)
      - at least 3
-     - 9.55
-     - 5.33
-     - 9.47
-     - 8.36
+     - 9.28
+     - 17.27
+     - 12.78
+     - 15.75
      - ``clockgen_check``
    * - clock outputs at a wrong level with EN low
      - 0
@@ -139,23 +139,23 @@ The figures below are from one run of ``make crossings`` (``signoff sim crossing
      - ``digital_check``
    * - analog supply current powered down (uA)
      - at most 0.5
-     - 0.071
-     - 0.0042
-     - 0.0011
-     - 0.011
+     - 0.100
+     - 0.0051
+     - 0.00076
+     - 0.016
      - ``powerdown``
    * - sensor pin current with EN low (nA)
      - at most 1
      - 0.064
      - 0.0080
-     - 0.0034
+     - 0.0021
      - 0.012
      - ``powerdown``
    * - reference current with EN low (nA)
      - at most 5
      - 1.14
-     - 0.0024
-     - 0.0043
+     - 0.0025
+     - 0.0037
      - 0.10
      - ``powerdown``
 
@@ -196,10 +196,10 @@ The same runs give these figures, which no row holds.
      - 47.3
      - ``ota2_loop``
    * - reset residue at the start of phi2 (uV)
-     - 0.36
-     - 14.1
-     - 4.1
-     - 3.1
+     - 142.8
+     - 9.8
+     - 29.3
+     - 0.25
      - ``int1_step``
    * - voltage across the bias resistor (mV)
      - 146.9
@@ -208,15 +208,15 @@ The same runs give these figures, which no row holds.
      - 125.3
      - ``bias_start``
    * - comparator decision time (ns)
-     - 0.75
-     - 0.51
-     - 1.03
-     - 0.61
+     - 0.70
+     - 0.49
+     - 0.99
+     - 0.58
      - ``comparator_check``
    * - phase overlaps, wake-up included
      - 0
      - 0
-     - 1
+     - 0
      - 0
      - ``clockgen_check``
 
@@ -227,10 +227,10 @@ Every row is met at every crossing. The following were found on the way or lie c
 
 ``int1_step`` had no operating point at ``fast_cold_high`` and ``slow_mos_fast_rc`` in the first run of the crossings. Newton iteration, gmin stepping, source stepping and the transient start all failed and left every node at nan, with EN high or low at the start. In sleep the nodes behind the power-down headers (``vddo`` of both OTAs, ``vddb`` of the bias, the stacks of the comparator and of the clock drivers) are held only by leakage, and nodesets of those nodes and changes of gmin, abstol, the iteration limits or the solver did not help. The bench now sets ``.option rshunt=1e11``, 100 Gohm from every node to ground, and runs at every crossing in the table above.
 
-The reset residue of the drawn first integrator read 86.9 uV at ``fast_mos_slow_rc`` in the first run of the crossings, above the 50 uV that the error budget allows for it. It is now at most 14.1 uV, at ``fast_cold_high``. No row holds the residue.
+The reset residue of the drawn first integrator read 86.9 uV at ``fast_mos_slow_rc`` in the first run of the crossings, above the 50 uV that the error budget allows for it, and the output shorts were mended. With the redesigned clock generator it reads 142.8 uV at ``fast_hot_low`` (ff, 1.08 V, 85 C). The figure is the differential output 2 ns before p2e rises. The reset now opens with the delayed phase, 10 ns before p2e there, and a copy of the bench that saved the outputs showed them still settling from the charge that the reset and the input switches inject (232 uV, then 130 uV 5 ns later). With the reset on the early phase the figure rose at the CI corners (50.5, 30.8 and 78.8 uV at tt, slow and fast against 6.7, 3.6 and 16.3 uV) and still read 149.7 uV at ``fast_hot_low``, so the delayed phase was kept. No row holds the residue.
 
-``clockgen_check`` finds p1e and p2e above half the supply together for a moment at the EN rising edge at ``slow_mos_fast_rc``, where the smaller of the two peaks at 0.617 V (0.508 V for the delayed phases, 0.524 V with the MOS gate loads of the delay stages). The integrators are held in reset during wake-up, so no conversion sees it.
+With the four-stage clock generator ``clockgen_check`` found p1e and p2e above half the supply together for a moment at the EN rising edge at ``slow_mos_fast_rc``. The redesigned generator starts no phase until the bias current flows, and no overlap is found at any crossing.
 
 The first OTA keeps 49.8 dB at +-0.45 V differential output at ``fast_hot_low``, against 54.9 dB at the fast corner. The ideal loop tolerates gains down to about 50 dB, and the first integrator reaches 0.41 V only at the edge of the usable input.
 
-The smallest non-overlap gap, 5.38 ns at ``fast_cold_high`` (5.14 ns with the MOS gate loads of the delay stages), is the closest approach to any limit of the crossings. The row ``clock_gap_cold`` holds this case in CI, ``clock_gap`` at the fast corner with ``at = {temp = -40}``.
+The smallest non-overlap gap was 5.38 ns at ``fast_cold_high`` with the four-stage generator. The redesigned generator's gaps follow the bias current, which falls when cold, and the smallest gap of the crossings is now 11.27 ns at ``fast_hot_low``. The row ``clock_gap_cold`` keeps the cold fast case in CI, and the rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast`` hold the gaps at 0.72 V and 0.88 V.

@@ -58,7 +58,7 @@ slow     0.450   0.99    196          164.1     164.2           615
 fast     0.553   1.19    196          164.2     164.3           570
 =======  ======  ======  ===========  ========  ==============  =====
 
-The CPU column is ngspice's analysis time of the transistor run. The parameter runs of ``model/params.py`` add about 75 CPU seconds.
+The CPU column is ngspice's analysis time of the transistor run. The parameter runs of ``model/params.py`` add about 56 to 69 CPU seconds at tt (``doc/behavioural_model.rst``).
 
 Before the model was built, a replay of the ideal loop (``first_samples`` in ``tools/ideal_loop.py`` with a1 = 1/5 and Vref = 0.6 V) stood in for it in the same bench, and the transistor outputs lay 0.550, 0.510 and 0.613 mV rms from it at tt, slow and fast. Sampled outputs of those transistor runs, in mV:
 

@@ -11,7 +11,7 @@ Every conversion has two halves of 512 cycles. In half A the input reaches the s
        +-- chopper -- int1 (ota1, Cs1, Ci1) -- int2 (ota2, Cs2, Cd2, Ci2) -- comparator --+-- y
  INN --+      ^          SC-CMFB                   SC-CMFB                     ^   |       |
               |                                                               |   +-- DAC select
- CLK -- clockgen (EN gate, non-overlapping early and delayed phases) ---------+       (+1 forced
+ CLK -- clockgen (EN gate, bias-starved ramps, early and delayed phases) -----+       (+1 forced
  EN  --+                                                                               in cycle 0)
        +-- bias (beta multiplier, start-up, power-down)
  EN, ST, RST_N, y --> sequencer (wake-up, halves, CHOP, RST, force, decimator) --> DOUT[19:0], DRDY
@@ -25,9 +25,9 @@ Every conversion has two halves of 512 cycles. In half A the input reaches the s
 | `analog/int1_sc.sp` | first integrator network | input chopper, bottom-plate sampling, DAC, reset, SC-CMFB; Cs1 = 1 pF, Ci1 = 5 pF |
 | `analog/ota2.sp` | second OTA | folded cascode, 15 uA |
 | `analog/int2_sc.sp` | second integrator network | Cs2 = 0.5 pF, Cd2 = 0.2 pF, Ci2 = 1.5 pF, reset, SC-CMFB |
-| `analog/comparator.sp` | comparator | StrongARM, SR latch, DAC select drivers with the cycle-0 force |
+| `analog/comparator.sp` | comparator | StrongARM, SR latch that gives y, DAC select drivers with the cycle-0 force, 44 MOS |
 | `analog/bias.sp` | bias | weak-inversion beta multiplier with rppd, start-up branch, power-down switches |
-| `analog/clockgen.sp` | clock generator | CLK gated by EN at the pin, non-overlapping early and delayed phases, drivers held off in power-down |
+| `analog/clockgen.sp` | clock generator | CLK gated by EN at the pin, one ramp a phase driven by bias currents, which the early, delayed and gated phases tap at different levels, static logic that holds every phase off in power-down, 49 MOS |
 | `analog/int1.sp`, `analog/int2.sp`, `analog/adc_top.sp`, `analog/digital.sp` | assemblies | wire estimates between blocks; `digital` runs the sequencer in ngspice through d_cosim and Icarus |
 | `logic/sequencer.sv` | sequencer | wake-up count, halves, CHOP, RST, DAC force, cascade-of-integrators decimator |
 | `model/` | behavioural model | real-number SystemVerilog integrators and comparator around `logic/sequencer.sv`, built with Verilator, and `params.py`, which extracts its parameters from block decks (`doc/behavioural_model.rst`) |
