@@ -32,6 +32,10 @@ xdut inp inn refp refn clk en st rst_n
 + dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdda vddd 0 adc_top
 
+* KLU: with the sparse solver the operating point of the sleeping converter fails at
+* slow_mos_fast_rc (every node NaN after gmin and source stepping); with KLU it converges
+.option klu
+
 .control
 save i(vdda) i(vrefp) i(vrefn) i(vinp) i(vinn)
 tran 10n 20u 0 20n

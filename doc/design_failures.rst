@@ -49,7 +49,7 @@ Transient stops at the clock pin behind the ramps
    The first 49-MOS generator drove the early phase 1 gate and the phase 2 ramp's pull-up straight from CLK. Those gates switch on the ramps, 25 to 50 ns after a clock edge, while the pin sits still behind its 1 kohm source, and they kicked the pin through their gate capacitance. ``int1_agree`` at slow stopped at 10.5481 us in a full run of the main configuration on commit 1a0c419, and ``int1_injection`` at tt, sample 3, at 3.02667 us in a clean-clone CI run of commit 2091595, both with "timestep too small, trouble with node clk". CLK now drives the EN-gated NAND alone, an inverter behind it gives request2 to the other gates, the pull-ups of the ramps that are on only while a ramp is high already go straight to VDDA, and the two ramps share one rising current source, which keeps the generator at 49 MOS.
 
 KLU in the transient decks
-   With ``.option klu`` in every transient deck, ``conv_selftest`` at slow stopped at 56.0502 us with "timestep too small, cause unrecorded" on the 49-MOS generator, twice in the same place (``signoff sim ... conv_selftest --corner slow``). The same deck without the option gave 412 and -248 (error -0.134 % of Vref). KLU is out of the decks again: it saved about 8 % of the CPU time, and every transient bench is judged on ngspice's default sparse solver.
+   With ``.option klu`` in every transient deck, ``conv_selftest`` at slow stopped at 56.0502 us with "timestep too small, cause unrecorded" on the 49-MOS generator, twice in the same place (``signoff sim ... conv_selftest --corner slow``). The same deck without the option gave 412 and -248 (error -0.134 % of Vref). KLU is out of the conversion decks again: it saved about 8 % of the CPU time. Without it, ``powerdown`` at the crossing slow_mos_fast_rc (``make crossings``) found no operating point: dynamic gmin, true gmin and source stepping and the transient operating point all failed with every node NaN. With KLU it converges there and at every corner and crossing, so ``powerdown``, which converts nothing, keeps ``.option klu``, and the other transient benches use ngspice's default sparse solver.
 
 Wake-up at the fast corner
    The phases now wait for the bias current, so the first cycle after EN passes without a phase at every corner. At fast the common modes then reach 20 mV of their final level in 7.78 us against 1.78 us with the inverter-chain generator (``wakeup``), since the first cycle was the one in which the SC-CMFB moved them furthest. The 20 us row and the 10 us stretch row both still hold, and slow improved from 7.78 to 4.78 us.
