@@ -47,7 +47,7 @@ which builds the logic and the layouts and then calls ``signoff sim crossings/cr
 Results
 -------
 
-The figures below are from one run of ``make crossings`` (``signoff sim crossings/crossings.toml`` with the benches above, ``-j 2 --out build/crossings``) on the extracted first integrator and the schematics of the other blocks, with the files of commit 8937ee6: the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator and KLU in the transient decks.
+The figures below are from one run of ``make crossings`` (``signoff sim crossings/crossings.toml`` with the benches above, ``-j 2 --out build/crossings``) on the extracted first integrator and the schematics of the other blocks, with the files of commit 254044a: the clock generator of two bias-starved ramps (49 MOS) with CLK on its EN-gated NAND alone, the 44-MOS comparator and ngspice's sparse solver in every deck. In that run ``powerdown`` found no operating point at ``slow_mos_fast_rc``, so the deck got ``.option klu`` (commit c1c40c0), and its three rows come from ``signoff sim crossings/crossings.toml powerdown -j 3`` on that deck.
 
 .. list-table::
    :header-rows: 1
@@ -90,31 +90,31 @@ The figures below are from one run of ``make crossings`` (``signoff sim crossing
      - ``ota2_loop``
    * - first integrator settling to 0.1 % (ns)
      - at most 400
-     - 144.1
-     - 142.1
-     - 132.0
-     - 190.6
+     - 143.9
+     - 142.0
+     - 133.7
+     - 190.3
      - ``int1_step``
    * - first-integrator step, full-scale input (mV)
      - 235.2 to 244.8
-     - 240.8
-     - 240.5
      - 241.1
-     - 240.5
+     - 241.1
+     - 241.1
+     - 240.8
      - ``int1_step``
    * - smallest non-overlap gap (ns)
      - at least 5
-     - 11.27
-     - 18.80
-     - 14.08
-     - 17.88
+     - 14.42
+     - 23.37
+     - 15.54
+     - 22.52
      - ``clockgen_check``
    * - early to delayed phase (ns)
      - at least 3
-     - 9.28
-     - 17.27
-     - 12.78
-     - 15.75
+     - 9.38
+     - 17.29
+     - 12.87
+     - 15.74
      - ``clockgen_check``
    * - clock outputs at a wrong level with EN low
      - 0
@@ -139,24 +139,24 @@ The figures below are from one run of ``make crossings`` (``signoff sim crossing
      - ``digital_check``
    * - analog supply current powered down (uA)
      - at most 0.5
-     - 0.100
-     - 0.0051
-     - 0.00076
-     - 0.016
+     - 0.110
+     - 0.0052
+     - 0.00069
+     - 0.017
      - ``powerdown``
    * - sensor pin current with EN low (nA)
      - at most 1
      - 0.064
      - 0.0080
      - 0.0021
-     - 0.012
+     - 0.013
      - ``powerdown``
    * - reference current with EN low (nA)
      - at most 5
      - 1.14
-     - 0.0025
-     - 0.0037
-     - 0.10
+     - 0.0024
+     - 0.0038
+     - 0.096
      - ``powerdown``
 
 The same runs give these figures, which no row holds.
@@ -196,10 +196,10 @@ The same runs give these figures, which no row holds.
      - 47.3
      - ``ota2_loop``
    * - reset residue at the start of phi2 (uV)
-     - 142.8
-     - 9.8
-     - 29.3
-     - 0.25
+     - 79.4
+     - 36.3
+     - 16.2
+     - 8.6
      - ``int1_step``
    * - voltage across the bias resistor (mV)
      - 146.9
@@ -227,10 +227,12 @@ Every row is met at every crossing. The following were found on the way or lie c
 
 ``int1_step`` had no operating point at ``fast_cold_high`` and ``slow_mos_fast_rc`` in the first run of the crossings. Newton iteration, gmin stepping, source stepping and the transient start all failed and left every node at nan, with EN high or low at the start. In sleep the nodes behind the power-down headers (``vddo`` of both OTAs, ``vddb`` of the bias, the stacks of the comparator and of the clock drivers) are held only by leakage, and nodesets of those nodes and changes of gmin, abstol, the iteration limits or the solver did not help. The bench now sets ``.option rshunt=1e11``, 100 Gohm from every node to ground, and runs at every crossing in the table above.
 
-The reset residue of the drawn first integrator read 86.9 uV at ``fast_mos_slow_rc`` in the first run of the crossings, above the 50 uV that the error budget allows for it, and the output shorts were mended. With the redesigned clock generator it reads 142.8 uV at ``fast_hot_low`` (ff, 1.08 V, 85 C). The figure is the differential output 2 ns before p2e rises. The reset now opens with the delayed phase, 10 ns before p2e there, and a copy of the bench that saved the outputs showed them still settling from the charge that the reset and the input switches inject (232 uV, then 130 uV 5 ns later). With the reset on the early phase the figure rose at the CI corners (50.5, 30.8 and 78.8 uV at tt, slow and fast against 6.7, 3.6 and 16.3 uV) and still read 149.7 uV at ``fast_hot_low``, so the delayed phase was kept. No row holds the residue.
+The reset residue of the drawn first integrator read 86.9 uV at ``fast_mos_slow_rc`` in the first run of the crossings, above the 50 uV that the error budget allows for it, and the output shorts were mended. With the redesigned clock generator it reads 79.4 uV at ``fast_hot_low`` (ff, 1.08 V, 85 C) and 36.3 uV at ``fast_cold_high``. The figure is the differential output 2 ns before p2e rises. The reset opens with the delayed phase, about 10 ns before p2e at ``fast_hot_low``, and a copy of the bench on an earlier netlist of the generator that saved the outputs showed them still settling from the charge that the reset and the input switches inject. With the reset on the early phase the figure rose at the CI corners (50.5, 30.8 and 78.8 uV at tt, slow and fast against 6.7, 3.6 and 16.3 uV) and read 149.7 uV at ``fast_hot_low``, so the delayed phase was kept. No row holds the residue.
+
+``powerdown`` found no operating point at ``slow_mos_fast_rc`` with the sparse solver: gmin stepping, source stepping and the transient start failed with every node at nan. With ``.option klu`` in the deck it converges at every crossing and CI corner.
 
 With the four-stage clock generator ``clockgen_check`` found p1e and p2e above half the supply together for a moment at the EN rising edge at ``slow_mos_fast_rc``. The redesigned generator starts no phase until the bias current flows, and no overlap is found at any crossing.
 
 The first OTA keeps 49.8 dB at +-0.45 V differential output at ``fast_hot_low``, against 54.9 dB at the fast corner. The ideal loop tolerates gains down to about 50 dB, and the first integrator reaches 0.41 V only at the edge of the usable input.
 
-The smallest non-overlap gap was 5.38 ns at ``fast_cold_high`` with the four-stage generator. The redesigned generator's gaps follow the bias current, which falls when cold, and the smallest gap of the crossings is now 11.27 ns at ``fast_hot_low``. The row ``clock_gap_cold`` keeps the cold fast case in CI, and the rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast`` hold the gaps at 0.72 V and 0.88 V.
+The smallest non-overlap gap was 5.38 ns at ``fast_cold_high`` with the four-stage generator. The redesigned generator's gaps follow the bias current, which falls when cold, and the smallest gap of the crossings is now 14.42 ns at ``fast_hot_low``. The row ``clock_gap_cold`` keeps the cold fast case in CI, and the rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast`` hold the gaps at 0.72 V and 0.88 V.

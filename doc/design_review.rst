@@ -65,7 +65,7 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 11
      - A 45-cycle conversion window stops with "timestep too small" when the largest time step goes from 20 to 100 ns, or when each clock edge is drawn as one 5 ns ramp, so the conversion converges only at one step size.
      - CI can fail once mismatch, extraction or a corner moves the steps
-     - Not fixed. The stop on a falling clock corner is a Newton iterate that is not a number, from an accepted point whose values are all finite, and a 10 % change at the clock gate on the pin at that instant removes it. A 2 ns d_cosim delay, a 1 ps sequencer precision, more CLK capacitance, a higher iteration limit, KLU, a lower pin resistance, a ``pulse`` clock source and a looser charge tolerance each moved the stops without removing them. Every bench keeps ten-segment edges and a 20 ns largest step, and the case stands in ``signoff/pending``.
+     - Not fixed. The stop on a falling clock corner is a Newton iterate that is not a number, from an accepted point whose values are all finite, and a 10 % change at the clock gate on the pin at that instant removes it. A 2 ns d_cosim delay, a 1 ps sequencer precision, more CLK capacitance, a higher iteration limit, KLU, a lower pin resistance, a ``pulse`` clock source and a looser charge tolerance each moved the stops without removing them, and so did the redesigned clock generator, whose pin drives one gate (three of six variants complete on commit 254044a). Every bench keeps ten-segment edges and a 20 ns largest step, and the case stands in ``signoff/pending``.
      - ``make window`` runs the window at 20, 50 and 100 ns largest step and with single-ramp edges (doc/transient_window.rst).
    * - 12
      - ``conv_full`` cost 3.0 CPU-seconds per 1 MHz cycle (526 accepted and 168 rejected time points and 2,400 Newton iterations a cycle, 89 % in device evaluation), which set CI at 55 minutes on 8 cores.
@@ -90,5 +90,5 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 16
      - Removing every time point that the clock generator sets still leaves about 1.7 CPU seconds a cycle at 293 devices, and the low-voltage circuits add at least 40 devices, so 1.5 CPU seconds a cycle cannot be reached and CI would pass 120 minutes on a 2-core machine.
      - CI time target unreachable
-     - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, the transient decks use KLU, and the model benches extract their parameters once for each corner and seed.
+     - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, and the model benches extract their parameters once for each corner and seed. KLU saved 8 % more but stopped ``conv_selftest`` at slow and stays only in ``powerdown``. The window costs about 2.9 CPU seconds a cycle on a quiet machine, 14 % less than before, and the target of 2.0 stands unmet in ``signoff/pending`` with three recorded attempts (``doc/transient_window.rst``).
      - The window's accepted and rejected points, iterations and CPU seconds a cycle before and after are in the README and ``doc/transient_window.rst``, together with a window whose clock comes from ideal sources; ``.ci/run`` prints its wall and CPU time; one clean-clone run on two cores is recorded in the README.

@@ -12,22 +12,22 @@ Each largest step (20, 50 and 100 ns) is run with both clock forms. A segmented 
 Results
 -------
 
-``make window`` at tt on the netlists of commit ffd3456, with the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator and KLU in the conversion decks. Every block other than the first integrator is a schematic, and ``ota1`` and ``int1_sc`` come from their extracted layouts as in every bench. The six variants ran three at a time while other simulations shared the machine. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
+``make window`` at tt on the netlists of commit 254044a, with the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator and ngspice's sparse solver. Every block other than the first integrator is a schematic, and ``ota1`` and ``int1_sc`` come from their extracted layouts as in every bench. The six variants ran two at a time on six cores that other simulations shared. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
 
 ======================  ===============  =====  ===============  ===============  =================
 Variant                 Completed        CPU s  Accepted points  Rejected points  Newton iterations
 ======================  ===============  =====  ===============  ===============  =================
-window_ramp_20n         no, 9.5015 us    22     3232             1266             36388
-window_ramp_50n         yes              128    17151            7183             94841
-window_ramp_100n        yes              123    16983            7283             95009
-window_segmented_20n    yes              125    20838            6594             99312
-window_segmented_50n    yes              134    19986            6606             98171
-window_segmented_100n   no, 36.000 us    108    15783            5251             158046
+window_ramp_20n         yes              186    18589            7532             103085
+window_ramp_50n         no, 31.5015 us   135    12329            5213             143646
+window_ramp_100n        no, 31.000 us    112    11972            5131             140936
+window_segmented_20n    yes              159    21327            7144             102673
+window_segmented_50n    yes              162    20470            7172             101848
+window_segmented_100n   no, 36.000 us    122    16153            5693             163616
 ======================  ===============  =====  ===============  ===============  =================
 
-``window_ramp_20n`` stopped 1.5 ns into a rising clock edge and ``window_segmented_100n`` exactly on the first corner of a falling edge, both with "timestep too small, cause unrecorded", which are the two kinds of stop described below. The segmented 20 ns variant is the committed deck cut to 45 cycles. It needs 463 accepted and 147 rejected points and 2,207 Newton iterations a cycle, against 521, 157 and 2,266 before the clock generator was redesigned.
+``window_ramp_50n`` stopped 1.5 ns into a rising clock edge, and ``window_ramp_100n`` and ``window_segmented_100n`` exactly on the first corner of a falling edge, all with "timestep too small, cause unrecorded", which are the two kinds of stop described below. Three of the six variants complete, so the target is not met. The segmented 20 ns variant is the committed deck cut to 45 cycles. It needs 474 accepted and 159 rejected points and 2,282 Newton iterations a cycle, against 521, 157 and 2,266 before the clock generator was redesigned.
 
-The same window on the first netlist of the new clock generator (2 um pull-ups in its early-phase gates, the old comparator, no KLU) stopped ``window_ramp_50n`` and ``window_ramp_100n`` at 28.5015 us, 1.5 ns into a rising edge, and completed the other four. So the stops stayed with the new clock gate at the pin, and they still move between variants with small changes of the netlist.
+Two earlier netlists of the new generator gave other sets of stops. On commit ffd3456 (the early phase 1 gate and the phase 2 ramp's pull-up on CLK, KLU in the conversion decks) ``window_ramp_20n`` stopped at 9.5015 us and ``window_segmented_100n`` at 36.000 us, and the other four completed. On its first netlist (2 um pull-ups in the early-phase gates, the old comparator, no KLU) ``window_ramp_50n`` and ``window_ramp_100n`` stopped at 28.5015 us, 1.5 ns into a rising edge, and the other four completed. So the stops stayed at the clock pin, and they still move between variants with small changes of the netlist.
 
 Cost of a cycle
 ---------------
@@ -53,43 +53,44 @@ Redesigned clock generator
 
 The clock generator now has 49 MOS in place of 84. Each phase has one node that the bias currents ramp down at its start and up at its end, and the early phase, the delayed phase and the gated phases tap that ramp at different levels. Its rejected points did not fall as far as its device count.
 
-==================================  ============  =============  =============  ================
-Window (segmented 20 ns), per       commit        new            commit         outputs from
-cycle                               ac10794       generator      ffd3456        sources
-==================================  ============  =============  =============  ================
-clock generator, comparator         84, 51 MOS    49, 51 MOS     49, 44 MOS     none, 51 MOS
-KLU                                 no            no             yes            no
-PSP MOS                             285           250            243            201
-Accepted points                     521           458            463            503
-Rejected points                     157           145            147            53
-Newton iterations                   2,266         2,182          2,207          1,706
+==================================  ============  =============  =============  =============  ================
+Window (segmented 20 ns), per       commit        new            commit         commit         outputs from
+cycle                               ac10794       generator      ffd3456        254044a        sources
+==================================  ============  =============  =============  =============  ================
+clock generator, comparator         84, 51 MOS    49, 51 MOS     49, 44 MOS     49, 44 MOS     none, 51 MOS
+KLU                                 no            no             yes            no             no
+PSP MOS                             285           250            243            243            201
+Accepted points                     521           458            463            474            503
+Rejected points                     157           145            147            159            53
+Newton iterations                   2,266         2,182          2,207          2,282          1,706
 CPU s, first batch                  4.60          3.89
 CPU s, second batch                 4.11                         2.78
-==================================  ============  =============  =============  ================
+CPU s, third batch                  4.21                                        3.62
+==================================  ============  =============  =============  =============  ================
 
-In the first batch the new generator (its first netlist, with 2 um pull-ups in the early-phase gates) saved 15 % of the CPU time against the old netlist, almost all of it from the 35 devices, since the iterations fell by 4 % only. KLU, given to each transient deck in ``benches/`` with ``.option klu`` (it stays out of the shared options because it breaks ``.noise``), took 146 to 134 CPU seconds on the window in a pair of its own, 8 % less, with the same counts to within 0.1 %. In the second batch the netlist of commit ffd3456 took 32 % less CPU time than that of commit ac10794. On a quiet machine the old netlist needed 3.39 to 3.46 CPU seconds a cycle, which puts the present one near 2.3.
+In the first batch the new generator (its first netlist, with 2 um pull-ups in the early-phase gates) saved 15 % of the CPU time against the old netlist, almost all of it from the 35 devices, since the iterations fell by 4 % only. KLU (``.option klu`` in each transient deck) took 146 to 134 CPU seconds on the window in a pair of its own, 8 % less, with the same counts to within 0.1 %. In the second batch the netlist of commit ffd3456 took 32 % less CPU time than that of commit ac10794, a gain that the third batch did not repeat. KLU then stopped ``conv_selftest`` at slow (``doc/design_failures.rst``) and left the conversion decks. The netlist of commit 254044a, whose CLK drives the EN-gated NAND alone, needs 3 % more iterations than that of commit ffd3456 and as many as the four-stage generator, so its saving is that of its 42 fewer devices: in the third batch, a pair run side by side with four other simulations on six cores, it took 163.0 CPU seconds against 189.6, 14 % less. On a quiet machine the old netlist needed 3.39 to 3.46 CPU seconds a cycle, which puts the present one near 2.9.
 
-``conv_full`` at tt in a full ``signoff run`` of the main configuration on a clone of commit 1a0c419 took CONVFULL.
+``conv_full`` at tt in the clean-clone CI run of commit 254044a took CONVFULL.
 
 The aim of 2.0 CPU seconds a cycle is not met, and three attempts are recorded:
 
-1. The lean clock generator (84 to 49 MOS) saved 15 %.
-2. The comparator lost 7 MOS (y is taken from its set-reset latch, and the plus select needs no gate of its own), and KLU went into every transient deck. Together with the first attempt the window fell by 32 %.
-3. Single-ramp clock edges, which cut the accepted points by 18 %, raised the rejected points by 9 % and left the iterations within 5 % and the CPU time within the noise (second table above, ``window_ramp_50n`` against ``window_segmented_20n``), and a single-ramp variant still stops. The benches keep the segmented edges.
+1. The lean clock generator (84 to 49 MOS) saved 15 % in the first batch and 14 % in the third, with the comparator's cut below.
+2. The comparator lost 7 MOS (y is taken from its set-reset latch, and the plus select needs no gate of its own), and KLU went into every transient deck for a further 8 %. KLU stopped ``conv_selftest`` at slow and was taken out of the conversion decks again.
+3. Single-ramp clock edges, which cut the accepted points by 13 % against the segmented edges in the run above, raised the rejected points by 5 %, left the iterations within 1 % and cost more CPU time (``window_ramp_20n`` against ``window_segmented_20n``), and two single-ramp variants stop. The benches keep the segmented edges.
 
-The bound shows why 2.0 is out of reach of the clock generator. On the netlist of commit ac10794 one iteration cost about 1.5 ms of CPU on a quiet machine, 5.4 us a device, and KLU takes about 8 % of that. With 243 devices a cycle of 2.0 CPU seconds allows about 1,690 iterations, which is below the 1,706 that the converter needs when its clock comes from ideal sources. The generator adds 500 iterations a cycle through its rejected steps, and a generator that added none would still leave the cycle at about 2.0 seconds. Below that, devices must leave the amplifiers, the switch networks or the bias.
+The bound shows why 2.0 is out of reach of the clock generator. On the netlist of commit ac10794 one iteration cost about 1.5 ms of CPU on a quiet machine, 5.4 us a device, and the third batch shows the same cost a device on the new netlist. With 243 devices a cycle of 2.0 CPU seconds allows about 1,520 iterations, which is below the 1,706 that the converter needs when its clock comes from ideal sources. The generator adds about 580 iterations a cycle through its rejected steps, and a generator that added none would still leave the cycle at about 2.2 seconds. Below that, devices must leave the amplifiers, the switch networks or the bias.
 
 Where the stops are
 -------------------
 
 Every stop seen on this window and on the converter benches falls in one of two places:
 
-- Between 1.3 and 2.2 ns into a single-ramp clock edge, where the pin passes the switching point of the clock gate. This stopped ``conv_full`` at tt at 731.5 us, ``conv_selftest`` at fast at 54.50 us and ``wakeup`` at slow at 37.0017 us, all with single-ramp edges, and ``window_ramp_20n`` in the earlier run.
-- Exactly on the first corner of a falling clock edge, which is also where the repeating clock source starts its period, after a run of largest steps, with the pin at VDD and the logic idle. ``window_ramp_50n``, ``window_ramp_100n`` and the earlier ``window_segmented_100n`` stop there.
+- Between 1.3 and 2.2 ns into a single-ramp clock edge, where the pin passes the switching point of the clock gate. This stopped ``conv_full`` at tt at 731.5 us, ``conv_selftest`` at fast at 54.50 us and ``wakeup`` at slow at 37.0017 us, all with single-ramp edges, ``window_ramp_20n`` in an earlier run and ``window_ramp_50n`` in the run above.
+- Exactly on the first corner of a falling clock edge, which is also where the repeating clock source starts its period, after a run of largest steps, with the pin at VDD and the logic idle. ``window_ramp_100n`` and ``window_segmented_100n`` in the run above stop there.
 
 The ten-segment edges avoid the first kind at 20 ns, because the breakpoints of the segments keep every step across the gate threshold at 0.5 ns.
 
-With the new clock generator the stops fall in the same two places. The pin now drives the clock gate (``xgate_p1``, ``xgate_n1``), the early phase 1 gate (``xe1_p1``, ``xe1_n1``) and the phase 2 ramp's pull-up (``xa2_p1``). A scratch copy of that first netlist took the sequencer's clock from a kit buffer (``sg13g2_buf_1`` on VDDD) in place of the pin, so that the ``adc_bridge`` saw a sharp edge. ``window_ramp_50n`` and ``window_ramp_100n`` then stopped earlier, at 13.0015 and 14.0015 us, 1.5 ns into a falling edge. There the pin is at 0.84 V, above the buffer's threshold, so the buffer and the bridge had not switched. The stop needs no event in the logic, only the PMOS at the pin starting to conduct. The device that gives the first NaN is still not found.
+With the new clock generator the stops fall in the same two places. On its first netlist the pin drove the clock gate (``xgate_p1``, ``xgate_n1``), the early phase 1 gate and the phase 2 ramp's pull-up. On commit 254044a it drives the EN-gated NAND alone (``xgate_p1``, ``xgate_n1``), and the window stops in both places all the same. A scratch copy of the first netlist took the sequencer's clock from a kit buffer (``sg13g2_buf_1`` on VDDD) in place of the pin, so that the ``adc_bridge`` saw a sharp edge. ``window_ramp_50n`` and ``window_ramp_100n`` then stopped earlier, at 13.0015 and 14.0015 us, 1.5 ns into a falling edge. There the pin is at 0.84 V, above the buffer's threshold, so the buffer and the bridge had not switched. The stop needs no event in the logic, only the PMOS at the pin starting to conduct. The device that gives the first NaN is still not found.
 
 Earlier netlists
 ----------------
