@@ -162,7 +162,7 @@ The planted fault ``tests/faults/int1_ci_fifth.patch`` draws Ci1 at the size of 
 Results
 -------
 
-The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on commit 0b8fa2a, and the clean-clone CI runs of commits 595fcec and 26d0c9c gave the same figures. ``model_sndr`` on commit d42ae5d, which runs the overload conversions as well, gave the same figures at all three corners. The noise terms are estimates.
+The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on commit 0b8fa2a, and the clean-clone CI runs of commits 595fcec and 26d0c9c gave the same figures. ``model_sndr`` on commit d42ae5d, which runs the overload conversions as well, gave the same figures at all three corners. The noise terms are estimates. The clean-clone CI runs of commits 254044a and f3b8b73, with the two-ramp clock generator and the 44-MOS comparator, gave 81.45, 81.65 and 80.87 dB at tt, slow and fast, second words at +0.25 V of 109,000, 108,996 and 109,000 (-13.3, -17.3 and -13.3 counts from the exact value), overload 0 and the same noise estimates; the table keeps the run on commit 0b8fa2a.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.
 SNDR against amplitude
 ----------------------
 
-``make sndr-sweep`` at tt (model, extracted first-integrator core, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 86.1 dB at -1 dBFS. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input.
+``make sndr-sweep`` at tt on commit f3b8b73 (model, extracted first-integrator core, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 86.1 dB at -1 dBFS. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ SNDR against amplitude
    * - -40
      - 47.5
    * - -20
-     - 67.5
+     - 67.4
    * - -12
      - 75.5
    * - -6
@@ -242,18 +242,18 @@ SNDR against amplitude
    * - -4
      - 83.4
    * - -3
-     - 84.4
+     - 84.5
    * - -2
      - 85.4
    * - -1
      - 86.1
 
-The run took 205 CPU-seconds, of which about 75 went to the parameter decks.
+An earlier run of the sweep took 205 CPU-seconds, of which about 75 went to the parameter decks.
 
 Offset after CHSL
 -----------------
 
-``model_offset`` at tt over the 12 seeds of the mismatch rows (``signoff sim signoff/halfcyclechopadc.toml model_offset --corner tt``, 15.0 CPU-minutes) takes the OTA, comparator and injection offsets from the transistor decks at each seed. The raw offset of one half follows the OTA offset, and the chopped word leaves at most 4.01 uV against the specification's 50 uV. The mean of 32 words still carries about 3.5 uV rms of noise, which is most of what remains.
+``model_offset`` at tt over the 12 seeds of the mismatch rows (the 8-core clean-clone CI run of commit f3b8b73, 13.5 bench-minutes) takes the OTA, comparator and injection offsets from the transistor decks at each seed. The raw offset of one half follows the OTA offset, and the chopped word leaves at most 5.45 uV against the specification's 50 uV. The mean of 32 words still carries about 3.5 uV rms of noise, which is most of what remains.
 
 .. list-table::
    :header-rows: 1
@@ -267,73 +267,73 @@ Offset after CHSL
      - Chopped (uV)
    * - 1
      - 4001.0
-     - -4333.4
-     - 0.31
-     - 3987.5
-     - -1.86
+     - -4343.4
+     - -12.54
+     - 3972.6
+     - -2.87
    * - 2
      - -3959.1
-     - -5674.1
-     - -30.13
-     - -4010.4
-     - -0.43
+     - -5663.4
+     - -4.42
+     - -3982.3
+     - 1.00
    * - 3
      - -3010.9
-     - 8464.2
-     - -4.12
-     - -3008.8
-     - -1.00
+     - 8555.0
+     - -26.46
+     - -3032.9
+     - -1.15
    * - 4
      - 1194.1
-     - -1211.0
-     - -1.60
-     - 1156.4
-     - -2.58
+     - -1180.7
+     - -5.10
+     - 1151.8
+     - -5.45
    * - 5
      - -3415.4
-     - 7756.2
-     - 1.68
-     - -3410.4
-     - 0.00
+     - 7733.6
+     - 2.19
+     - -3411.0
+     - -0.57
    * - 6
      - -1506.8
-     - 8117.5
-     - -27.68
-     - -1502.4
-     - -1.15
+     - 8055.0
+     - -2.30
+     - -1476.9
+     - -2.44
    * - 7
      - -1488.8
-     - -6805.0
-     - 4.05
-     - -1538.5
-     - 1.29
+     - -6861.6
+     - -8.99
+     - -1552.0
+     - 1.00
    * - 8
      - -1207.3
-     - -2783.5
-     - 41.82
-     - -1191.1
-     - 1.29
+     - -2752.3
+     - 12.59
+     - -1220.9
+     - 1.00
    * - 9
      - -592.6
-     - 1888.3
-     - -5.90
-     - -573.9
-     - -1.86
+     - 1909.5
+     - 22.47
+     - -546.1
+     - -1.58
    * - 10
      - 3926.7
-     - -4275.2
-     - 15.87
-     - 3860.2
-     - -1.86
+     - -4242.0
+     - -4.26
+     - 3839.0
+     - -1.58
    * - 11
      - 1133.8
-     - 4809.9
-     - 21.26
-     - 1076.1
+     - 4825.5
+     - -12.62
+     - 1040.3
      - -4.01
    * - 12
      - -1688.9
-     - 9347.1
-     - -20.51
-     - -1695.0
-     - 1.43
+     - 9388.0
+     - 2.07
+     - -1673.2
+     - 0.72

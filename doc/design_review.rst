@@ -70,7 +70,7 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 12
      - ``conv_full`` cost 3.0 CPU-seconds per 1 MHz cycle (526 accepted and 168 rejected time points and 2,400 Newton iterations a cycle, 89 % in device evaluation), which set CI at 55 minutes on 8 cores.
      - CI can exceed its time on a 2-core machine
-     - Not fixed. Cheaper delay chains in ``clockgen`` overlapped the phases at wake-up, single-ramp edges cut the accepted points by 11 % only and stop the run, trapezoidal integration stopped the window, MIM loads on the delay stages (kept) saved 3 %, and a charge tolerance at ngspice's default floor with KLU stopped ``conv_full``. The cost stands in ``signoff/pending`` at 3.36 CPU-seconds per cycle.
+     - Not fixed. Cheaper delay chains in ``clockgen`` overlapped the phases at wake-up, single-ramp edges cut the accepted points by 11 % only and stop the run, trapezoidal integration stopped the window, MIM loads on the delay stages (kept) saved 3 %, and a charge tolerance at ngspice's default floor with KLU stopped ``conv_full``. The cost stands in ``signoff/pending``: 3.7 CPU-seconds per cycle on ``conv_full`` in the 8-core clean-clone run of commit f3b8b73.
      - CPU-seconds, time points and iterations per cycle are in the README and ``doc/transient_window.rst``; ``.ci/run`` prints the CPU time of its test processes.
    * - 13
      - ``ota1_loop`` loaded ota1 with ideal capacitors, so switch resistance and the drawn network never entered the phase margin.
@@ -90,5 +90,5 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 16
      - Removing every time point that the clock generator sets still leaves about 1.7 CPU seconds a cycle at 293 devices, and the low-voltage circuits add at least 40 devices, so 1.5 CPU seconds a cycle cannot be reached and CI would pass 120 minutes on a 2-core machine.
      - CI time target unreachable
-     - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, and the model benches extract their parameters once for each corner and seed. KLU saved 8 % more but stopped ``conv_selftest`` at slow and stays only in ``powerdown``. The window costs about 2.9 CPU seconds a cycle on a quiet machine, 14 % less than before, and the target of 2.0 stands unmet in ``signoff/pending`` with three recorded attempts (``doc/transient_window.rst``).
+     - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, and the model benches extract their parameters once for each corner and seed. KLU saved 8 % more but stopped ``conv_selftest`` at slow and stays only in ``powerdown``. The window costs about 2.9 CPU seconds a cycle on a quiet machine, 14 % less than before, while ``conv_full`` took 65.3 minutes against 58.8 before, and the target of 2.0 stands unmet in ``signoff/pending`` with three recorded attempts (``doc/transient_window.rst``).
      - The window's accepted and rejected points, iterations and CPU seconds a cycle before and after are in the README and ``doc/transient_window.rst``, together with a window whose clock comes from ideal sources; ``.ci/run`` prints its wall and CPU time; one clean-clone run on two cores is recorded in the README.

@@ -31,8 +31,8 @@ Noise and error terms
      - 
      - 6 uV
    * - Reset residue
-     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2, with the first integrator's core extracted from its layout (``signoff sim signoff/halfcyclechopadc.toml int1_step`` on commit 8937ee6): 6.7 uV at tt, 3.6 uV at slow and 16.3 uV at fast, and 142.8 uV at the crossing ``fast_hot_low``, where the outputs are still settling when it is read (``doc/corner_crossings.rst``). A state r left on the first integrator at the start of a half moves that half's result as an input of 2 r / (a1 (M - 1)), 0.3 uV for 16.3 uV and 2.8 uV for 142.8 uV
-     - 16.3 uV at most at the CI corners
+     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2, with the first integrator's core extracted from its layout (the two-core clean-clone CI run of commit 254044a): 1.4 uV at tt, 3.4 uV at slow and 6.4 uV at fast, and 79.4 uV at the crossing ``fast_hot_low`` (``make crossings`` on the same commit), where the outputs are still settling when it is read (``doc/corner_crossings.rst``). A state r left on the first integrator at the start of a half moves that half's result as an input of 2 r / (a1 (M - 1)), 0.13 uV for 6.4 uV and 1.6 uV for 79.4 uV
+     - 6.4 uV at most at the CI corners
      - 2 uV budgeted
    * - Total
      - root sum of squares, with the slow-corner OTA noise

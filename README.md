@@ -49,28 +49,29 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` (`signoff run signoff/halfcyclechopadc.toml`, which ended SIGNOFF PASS) on commit 595fcec, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, `model_offset` at 12 seeds, `model_overload` and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` under `taskset -c 0,1` (`signoff run signoff/halfcyclechopadc.toml`, which ended SIGNOFF PASS) on commit 254044a, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, which also runs the overload conversions, `model_offset` at 12 seeds and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | first OTA DC gain in its integrating load (X) | at least 60 dB | 76.7 | 73.7 | 75.5 | `ota1_loop` |
 | first OTA phase margin, phi2 network (X) | at least 55 deg | 96.5 | 101.8 | 94.8 | `ota1_loop` |
 | second OTA phase margin | at least 55 deg | 89.5 | 89.5 | 89.5 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 171 | 215 | 136 | `int1_step` |
-| wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 3.78 | 7.78 | 1.78 | `wakeup` |
+| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 167 | 190 | 134 | `int1_step` |
+| wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 4.78 | 4.78 | 7.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
-| analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.016 | 0.004 | 0.085 | `powerdown` |
-| active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.092 | 0.081 | 0.105 | `active` |
-| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0043 | | | `conv_full` |
+| analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.024 | 0.005 | 0.133 | `powerdown` |
+| active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.093 | 0.081 | 0.107 | `active` |
+| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0013 | | | `conv_full` |
 | self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
 | self-test conversions of +0.48 V and -0.48 V, larger error (X) | within +-3 % of Vref | -0.97 | | | `conv_edge` |
-| first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.5 | 240.6 | 240.2 | `int1_step` |
+| first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.9 | 240.8 | 240.2 | `int1_step` |
 | first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 4.00 | | | `ota1_offset` |
-| comparator input offset, worst of 12 seeds | at most 30 mV | 9.35 | | | `comparator_offset` |
-| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.042 | | | `int1_injection` |
-| smallest non-overlap gap | at least 5 ns | 8.99 | 11.61 | 7.46 | `clockgen_check` |
-| smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 5.38 | `clockgen_check` |
-| early to delayed phase | at least 3 ns | 8.90 | 11.51 | 7.40 | `clockgen_check` |
+| comparator input offset, worst of 12 seeds | at most 30 mV | 9.39 | | | `comparator_offset` |
+| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.026 | | | `int1_injection` |
+| smallest non-overlap gap, complements included | at least 5 ns | 18.56 | 19.04 | 18.26 | `clockgen_check` |
+| smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 23.37 | `clockgen_check` |
+| smallest non-overlap gap, slow at 0.72 V, fast at 0.88 V | at least 5 ns | | 14.16 | 11.33 | `clockgen_check` |
+| early to delayed phase | at least 3 ns | 14.23 | 19.48 | 10.61 | `clockgen_check` |
 | clock outputs at a wrong level with EN low | 0 | 0 | 0 | 0 | `clockgen_check` |
 | wrong comparator decisions, both DAC selects on | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `comparator_check` |
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
@@ -78,14 +79,14 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
 | sequencer after the OpenROAD flow, routing violations | 0 | 0 | | | `logic_flow` |
 | sequencer worst setup and hold slack over the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.123 | | | `logic_flow` |
-| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 81.42 | 81.64 | 80.79 | `model_sndr` |
-| residual input offset after CHSL, worst of 12 seeds (M) | within +-50 uV | -4.01 | | | `model_offset` |
-| word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_overload` |
-| model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.494 | 0.450 | 0.553 | `int1_agree` |
+| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 81.45 | 81.65 | 80.87 | `model_sndr` |
+| residual input offset after CHSL, worst of 12 seeds (M) | within +-50 uV | -5.45 | | | `model_offset` |
+| word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_sndr` |
+| model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.524 | 0.487 | 0.596 | `int1_agree` |
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
-The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.80 to +9.35 mV. The charge-injection imbalance of the drawn network is -0.030 to +0.042 mV, against 0.030 mV at most on the schematic, since the input tracks got supply tracks on both sides. Before that change the layout gave a systematic 0.102 mV and 0.157 mV at its worst seed. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator before the supply tracks and the MIM delay loads, run outside CI) shows CHSL at its real length:
+The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.86 to +9.39 mV. The charge-injection imbalance of the drawn network is -0.026 to +0.022 mV, against 0.030 mV at most on the schematic, since the input tracks got supply tracks on both sides. Before that change the layout gave a systematic 0.102 mV and 0.157 mV at its worst seed. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator before the supply tracks and with the four-stage clock generator, run outside CI) shows CHSL at its real length:
 
 | Seed | Raw offset of one half | Raw offset in word counts | Word | Chopped word less the ideal loop's | Error |
 |---|---|---|---|---|---|
@@ -103,9 +104,9 @@ Figures that the review needs and no row holds, from the same runs except where 
 | first OTA gain at +-0.45 V differential output (dB) (X) | 75.4 | 72.3 | 54.9 | `ota1_loop` |
 | second OTA DC gain (dB) | 46.4 | 46.4 | 45.3 | `ota2_loop` |
 | first OTA noise after decimation, a .noise estimate (uV rms), schematic, from an earlier `signoff sim` run | 7.7 | 8.3 | 8.4 | `ota1_noise` |
-| reset residue at the start of phi2 (uV) (X) | 4.5 | 1.6 | 0.86 | `int1_step` |
+| reset residue at the start of phi2 (uV) (X) | 1.4 | 3.4 | 6.4 | `int1_step` |
 
-The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). A run costs 9.5 to 10.3 CPU minutes of transistor simulation. The logic testbench (`logic_sim`) runs the sequencer around the behavioural model in Verilator, with the model's typical parameters from `tests/cases/model_params_tt.txt` (written by `make logic-params`) and no noise, and holds each half and word to one quantization step of the result equation. The reset test stays in Icarus.
+The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). Its three corners took 33 minutes of bench time in the two-core clean-clone run of commit 254044a. The logic testbench (`logic_sim`) runs the sequencer around the behavioural model in Verilator, with the model's typical parameters from `tests/cases/model_params_tt.txt` (written by `make logic-params`) and no noise, and holds each half and word to one quantization step of the result equation. The reset test stays in Icarus.
 
 The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance of the bottom-plate switches in series with Cs1 adds a zero to the feedback network. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors. The crossings of the corners are in `doc/corner_crossings.rst`.
 
@@ -132,10 +133,29 @@ The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.t
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/clock_delay_minimum_length.patch` | clock delay stages at minimum channel length | row `clock_gap` |
+| `tests/faults/clock_ramp_current_tenfold.patch` | bias-fed current sources of the clock ramps drawn ten times too wide | row `clock_gap` |
 | `tests/faults/int1_ci_fifth.patch` | Ci1 drawn at a fifth of its value, in the netlist and the layout script | row `sndr` on the model |
 | `tests/faults/crossed_switches_straight_phase.patch` | crossed input switches of the first integrator driven by the straight phase, in the schematic | LVS of `int1_sc` |
 | `tests/faults/ota1_pair_gate_swapped.patch` | one gate of the first OTA's input pair joined to the other input | LVS of `ota1` |
 | `tests/faults/result_weight_off_by_one.patch` | half result weighted M - k in place of M + 1 - k | row `logic_bench` |
 
-A transistor-level conversion costs about 3.4 CPU seconds per 1 MHz cycle. In the clean-clone run above `conv_full` took 58.8 minutes for 1,048 cycles at tt with the extracted first integrator, most of it alone on the machine, and gave the word 109,002 (the ideal loop gives 109,012). On the 45-cycle window with the extracted first integrator, the MIM loads of the clock delay stages take the cost from 3.56 to 3.46 CPU seconds, from 165 to 158 rejected time points and from 2,385 to 2,270 Newton iterations per cycle, at about 521 accepted points (`doc/transient_window.rst`, three runs side by side). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run, which took 3,920 s on 8 cores with 188 CPU minutes of test processes (11,192 s user and 79 s system). A second clean-clone run, of commit 26d0c9c, gave the same figures in 4,424 s with 207 CPU minutes, `conv_full` taking 66.2 minutes of it. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+A transistor-level conversion cycle costs what the converter's 243 PSP devices cost in about 2,280 Newton iterations. The 45-cycle window of `conv_selftest` (`doc/transient_window.rst`, segmented 20 ns variant at tt with the extracted first integrator) gives, per 1 MHz cycle:
+
+| Netlist | PSP MOS | Accepted points | Rejected points | Newton iterations | CPU s, same batch |
+|---|---|---|---|---|---|
+| commit ac10794, four-stage clock generator (84 MOS), 51-MOS comparator | 285 | 521 | 157 | 2,266 | 4.21 |
+| commit 254044a, two-ramp clock generator (49 MOS), 44-MOS comparator | 243 | 474 | 159 | 2,282 | 3.62 |
+| clock generator replaced by sources (scratch copy of commit ac10794) | 201 | 503 | 53 | 1,706 | 2.08 to 2.11 in other batches |
+
+The two netlists ran side by side with four other simulations on six cores, which is why both lie above the 3.39 to 3.46 CPU seconds that the old netlist took on a quiet machine; on the window the new one is 14 % cheaper. The full conversion did not follow: `conv_full` at tt took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both runs gave the word 109,010 (the ideal loop gives 109,012). CONVFULLPAIR The aim of 2.0 CPU seconds a cycle is not met (`signoff/pending`). KLU saved 8 % of the window but stopped `conv_selftest` at slow, and only `powerdown` keeps it (`doc/design_failures.rst`). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run.
+
+Clean-clone runs of `.ci/run` with an empty HOME:
+
+| Commit | Cores | Wall time | CPU time of the test processes | Verdicts |
+|---|---|---|---|---|
+| ac10794 | 8 | 4,007 s | 201 minutes | not recorded |
+| ac10794 | 2 (`taskset -c 0,1`) | 6,140 s | not recorded | SIGNOFF PASS on all three configurations |
+| 254044a | 2 (`taskset -c 0,1`) | 5,957 s | 195 minutes (11,629 s user, 90 s system) | SIGNOFF PASS on all three configurations |
+| f3b8b73 | 8 | 4,243 s | 199 minutes (11,852 s user, 101 s system) | SIGNOFF PASS on all three configurations |
+
+Of the 193 bench-minutes of the 8-core run (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
