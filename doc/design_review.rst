@@ -90,5 +90,5 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 16
      - Removing every time point that the clock generator sets still leaves about 1.7 CPU seconds a cycle at 293 devices, and the low-voltage circuits add at least 40 devices, so 1.5 CPU seconds a cycle cannot be reached and CI would pass 120 minutes on a 2-core machine.
      - CI time target unreachable
-     - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, and the model benches extract their parameters once for each corner and seed. KLU saved 8 % more but stopped ``conv_selftest`` at slow and stays only in ``powerdown``. The window costs about 2.9 CPU seconds a cycle on a quiet machine, 14 % less than before, while ``conv_full`` took 65.3 minutes against 58.8 before, and the target of 2.0 stands unmet in ``signoff/pending`` with three recorded attempts (``doc/transient_window.rst``).
+     - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, and the model benches extract their parameters once for each corner and seed. KLU saved 8 % more but stopped ``conv_selftest`` at slow and stays only in ``powerdown``. The window costs about 2.9 CPU seconds a cycle on a quiet machine, 14 % less than before, and ``conv_full`` 3.54 against 4.10 CPU seconds a cycle side by side with the old netlist, and the target of 2.0 stands unmet in ``signoff/pending`` with three recorded attempts (``doc/transient_window.rst``).
      - The window's accepted and rejected points, iterations and CPU seconds a cycle before and after are in the README and ``doc/transient_window.rst``, together with a window whose clock comes from ideal sources; ``.ci/run`` prints its wall and CPU time; one clean-clone run on two cores is recorded in the README.

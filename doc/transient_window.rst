@@ -70,7 +70,7 @@ CPU s, third batch                  4.21                                        
 
 In the first batch the new generator (its first netlist, with 2 um pull-ups in the early-phase gates) saved 15 % of the CPU time against the old netlist, almost all of it from the 35 devices, since the iterations fell by 4 % only. KLU (``.option klu`` in each transient deck) took 146 to 134 CPU seconds on the window in a pair of its own, 8 % less, with the same counts to within 0.1 %. In the second batch the netlist of commit ffd3456 took 32 % less CPU time than that of commit ac10794, a gain that the third batch did not repeat. KLU then stopped ``conv_selftest`` at slow (``doc/design_failures.rst``) and left the conversion decks. The netlist of commit 254044a, whose CLK drives the EN-gated NAND alone, needs 3 % more iterations than that of commit ffd3456 and as many as the four-stage generator, so its saving is that of its 42 fewer devices: in the third batch, a pair run side by side with four other simulations on six cores, it took 163.0 CPU seconds against 189.6, 14 % less. On a quiet machine the old netlist needed 3.39 to 3.46 CPU seconds a cycle, which puts the present one near 2.9.
 
-``conv_full`` did not follow the window. At tt it took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone CI run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both gave the word 109,010, 2 counts under the ideal loop's 109,012. CONVFULLPAIR
+The clean-clone runs alone do not show the saving on ``conv_full``. At tt it took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone CI run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both gave the word 109,010, 2 counts under the ideal loop's 109,012. A copy of the deck with ``rusage all`` ran for both netlists side by side at tt (``signoff sim`` on a configuration that includes each commit's own, two of six busy cores): per cycle, commit ac10794 needed 542 accepted and 169 rejected points, 2,387 iterations and 4.10 CPU seconds (4,296 s in all), and commit f3b8b73 490, 168, 2,387 and 3.54 (3,707 s), 14 % less for the same iterations. So the machine ran slower than in the run of commit 595fcec, and the full conversion saves what the window saves.
 
 The aim of 2.0 CPU seconds a cycle is not met, and three attempts are recorded:
 

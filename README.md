@@ -139,15 +139,17 @@ The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.t
 | `tests/faults/ota1_pair_gate_swapped.patch` | one gate of the first OTA's input pair joined to the other input | LVS of `ota1` |
 | `tests/faults/result_weight_off_by_one.patch` | half result weighted M - k in place of M + 1 - k | row `logic_bench` |
 
-A transistor-level conversion cycle costs what the converter's 243 PSP devices cost in about 2,280 Newton iterations. The 45-cycle window of `conv_selftest` (`doc/transient_window.rst`, segmented 20 ns variant at tt with the extracted first integrator) gives, per 1 MHz cycle:
+A transistor-level conversion cycle costs what the converter's 243 PSP devices cost in about 2,280 Newton iterations. The 45-cycle window of `conv_selftest` (`doc/transient_window.rst`, segmented 20 ns variant at tt with the extracted first integrator) and the full conversion (`conv_full` at tt with `rusage all`, the two netlists side by side) give, per 1 MHz cycle:
 
 | Netlist | PSP MOS | Accepted points | Rejected points | Newton iterations | CPU s, same batch |
 |---|---|---|---|---|---|
 | commit ac10794, four-stage clock generator (84 MOS), 51-MOS comparator | 285 | 521 | 157 | 2,266 | 4.21 |
 | commit 254044a, two-ramp clock generator (49 MOS), 44-MOS comparator | 243 | 474 | 159 | 2,282 | 3.62 |
 | clock generator replaced by sources (scratch copy of commit ac10794) | 201 | 503 | 53 | 1,706 | 2.08 to 2.11 in other batches |
+| `conv_full`, commit ac10794 | 285 | 542 | 169 | 2,387 | 4.10 |
+| `conv_full`, commit f3b8b73 | 243 | 490 | 168 | 2,387 | 3.54 |
 
-The two netlists ran side by side with four other simulations on six cores, which is why both lie above the 3.39 to 3.46 CPU seconds that the old netlist took on a quiet machine; on the window the new one is 14 % cheaper. The full conversion did not follow: `conv_full` at tt took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both runs gave the word 109,010 (the ideal loop gives 109,012). CONVFULLPAIR The aim of 2.0 CPU seconds a cycle is not met (`signoff/pending`). KLU saved 8 % of the window but stopped `conv_selftest` at slow, and only `powerdown` keeps it (`doc/design_failures.rst`). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run.
+The two netlists ran side by side with four other simulations on six cores, which is why both lie above the 3.39 to 3.46 CPU seconds that the old netlist took on a quiet machine; on the window the new one is 14 % cheaper. The clean-clone runs alone do not show the saving on the full conversion: `conv_full` at tt took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both runs gave the word 109,010 (the ideal loop gives 109,012). A copy of the deck with ``rusage all`` ran for both netlists side by side at tt (``signoff sim`` on a configuration that includes each commit's own, two of six busy cores): per cycle, commit ac10794 needed 542 accepted and 169 rejected points, 2,387 iterations and 4.10 CPU seconds (4,296 s in all), and commit f3b8b73 490, 168, 2,387 and 3.54 (3,707 s), 14 % less for the same iterations. So the machine ran slower than in the run of commit 595fcec, and the full conversion saves what the window saves. The aim of 2.0 CPU seconds a cycle is not met (`signoff/pending`). KLU saved 8 % of the window but stopped `conv_selftest` at slow, and only `powerdown` keeps it (`doc/design_failures.rst`). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run.
 
 Clean-clone runs of `.ci/run` with an empty HOME:
 
