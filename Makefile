@@ -11,7 +11,7 @@ build/logic/sequencer.vvp: logic/sequencer.sv
 
 logic: build/logic/sequencer.vvp
 
-test-units:
+test-units: model
 	$(PYTHON) -m pytest -q tests
 
 test-logic: logic

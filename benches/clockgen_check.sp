@@ -89,6 +89,7 @@ let missing = 0
 * ramps themselves and their pmos switches turn on well below half the supply. the cycles from 12.5 us (straight input, reset) and 16.5 us
 * (crossed input, reset) have every output of their phase switching.
 let gap_ns = 1e3
+let phase2_ns = 1e3
 let early_delay_ns = 1e3
 let early_lead_ns = 1e3
 foreach start 12.5 16.5
@@ -184,12 +185,25 @@ foreach start 12.5 16.5
   let gap12 = 1e9*(on2 - off1)
   echo "gap_1to2_ns_$start = $&gap12"
   let gap_ns = gap_ns + (gap12 - gap_ns)*(gap12 lt gap_ns)
+
+  * time in which every phase 2 switch conducts, the integrators' settling window
+  let last2 = max(on2e, max(on2d, on2db))
+  let next2e = -1
+  meas tran next2e when v(p2e)=$&half fall=1 td=$&last2
+  let next2d = -1
+  meas tran next2d when v(p2d)=$&half fall=1 td=$&last2
+  let next2db = -1
+  meas tran next2db when v(p2db)=$&half rise=1 td=$&last2
+  let missing = missing + (next2e lt 0) + (next2d lt 0) + (next2db lt 0)
+  let window2 = 1e9*(min(next2e, min(next2d, next2db)) - last2)
+  let phase2_ns = phase2_ns + (window2 - phase2_ns)*(window2 lt phase2_ns)
 end
 
 * a crossing that was not found leaves no gap
 if missing > 0
   let gap_ns = -1
   let early_delay_ns = -1
+  let phase2_ns = -1
 end
 
 * time left to rst and chop after the falling clock edge
@@ -342,7 +356,7 @@ foreach node p1db p1sb p1xb p2db prb enb
   end
 end
 
-print gap_ns early_delay_ns early_lead_ns select_window_ns edge_ns ramp_ns missing
+print gap_ns early_delay_ns early_lead_ns phase2_ns select_window_ns edge_ns ramp_ns missing
 print idd_active_ua idd_sleep_ua
 print logic_bad sleep_bad_levels phase_overlaps
 .endc

@@ -30,6 +30,9 @@ OVERLOAD_LEVELS = [1.2 * VREF, 0.25]
 
 SWEEP_DBFS = [-80, -60, -40, -20, -12, -6, -4, -3, -2, -1]
 
+# every run setting is written out, because the model takes no value by default
+RUN_SETTINGS = {"st": 0, "input_dc": 0.0, "tone_amplitude": 0.0, "tone_bins": 0, "levels": 0, "noise": 1}
+
 
 def parameters(folder):
     path = os.path.join(folder, "params.txt")
@@ -51,7 +54,7 @@ def convert(folder, name, parameter_path, settings, words):
     out_path = os.path.join(folder, name + ".words")
     with open(parameter_path) as source, open(run_path, "w") as run:
         run.write(source.read())
-        for key, value in settings.items():
+        for key, value in {**RUN_SETTINGS, **settings}.items():
             run.write(f"{key} = {value!r}\n")
         run.write(f"words = {words}\n")
     if not os.access(MODEL, os.X_OK):
@@ -92,6 +95,12 @@ def sndr(folder):
     parameter_path, values = parameters(folder)
     print_estimates(values)
     print(f"a1 = {values['a1']:.5f}")
+    print(f"c2 = {values['c2']:.5f}")
+    print(f"d2 = {values['d2']:.5f}")
+    print(f"phase2_ns = {1e9 * values['phase2_s']:.1f}")
+    print(f"ota1_slew_load_pf = {1e12 * values['ota1_slew_load_f']:.4f}")
+    print(f"int1_reset_residue_uv = {1e6 * values['int1_reset_residue_v']:.2f}")
+    print(f"int2_reset_residue_uv = {1e6 * values['int2_reset_residue_v']:.2f}")
     print(f"ota1_gain_db = {values['ota1_gain_db']:.1f}")
     print(f"ota1_tau_ns = {1e9 * values['ota1_tau_s']:.2f}")
     words = convert(folder, "tone", parameter_path,
@@ -121,7 +130,8 @@ def offset(folder):
     parameter_path, values = parameters(folder)
     print(f"ota1_offset_uv = {1e6 * values['ota1_offset_v']:.1f}")
     print(f"comparator_offset_uv = {1e6 * values['comparator_offset_v']:.1f}")
-    print(f"injection_offset_uv = {1e6 * values['injection_offset_v']:.2f}")
+    print(f"injection_straight_uv = {1e6 * values['injection_straight_v']:.2f}")
+    print(f"injection_crossed_uv = {1e6 * values['injection_crossed_v']:.2f}")
     words = convert(folder, "zero", parameter_path, {"input_dc": 0.0}, OFFSET_WORDS)
     chopped = sum(word_input(word.value, HALF, VREF) for word in words) / len(words)
     raw = sum(half_input(word.result_a, HALF, VREF) for word in words) / len(words)

@@ -34,13 +34,13 @@ Equations
 
 The first integrator solves the charge balance at its virtual ground for the new output. With e(v) the differential input error that holds the OTA output at v,
 
-    v1' + (1 + a1) e(v1') = v1 + e(v1) + a1 (u + vos1 + vinj + n1 - y Vref)
+    v1' + (1 + a1) e(v1') = v1 + e(v1) + a1 (u + vos1 + vinj(CHOP) + n1 - y Vref)
 
-where u is the input as sampled, vos1 the OTA offset, vinj the charge-injection imbalance as an input term, n1 the sampled noise and Vref = 0.6 V. The result is then limited by slewing and single-pole settling over phi2 and clipped at the OTA's swing. The second integrator obeys the same balance with its own error table,
+where u is the input as sampled, vos1 the OTA offset, vinj the charge-injection imbalance of the input switches that CHOP selects (the straight ones in half A, the crossed ones in half B) as an input term, n1 the sampled noise and Vref = 0.6 V. u has already passed the chopper, so vos1 and the part of vinj common to both switch sets cancel in the word, while half the difference between the two injection figures remains as an offset. The result is then limited by slewing and single-pole settling over phi2 and clipped at the OTA's swing. The second integrator obeys the same balance with its own error table,
 
     v2' + (1 + c2 + d2) e2(v2') = v2 + e2(v2) + c2 (v1 + n2) - d2 y Vref
 
-and y = 1 when v2 > vosc, the comparator offset. a1 = Cs1 / Ci1, c2 = Cs2 / Ci2 and d2 = Cd2 / Ci2 are computed from the cap_cmim instances of ``int1_sc`` and ``int2_sc`` in the netlist that is simulated (``$SIGNOFF_NETLIST``), with the kit's area density at the passive corner and its 40 aF/um fringe. The extracted ``int1_sc`` keeps the schematic's net names (``tp``, ``bp``, ``ota_inn``, ``outp``) on its renumbered capacitor instances, and the capacitors are found by their pair of nets.
+and y = 1 when v2 > vosc, the comparator offset. a1 = Cs1 / Ci1 is measured on the extracted ``int1_sc`` by ``int1_sc_ratio``, and c2 = Cs2 / Ci2 and d2 = Cd2 / Ci2 on ``int2_sc`` by ``int2_sc_ratio``, each from the pin currents with the switches held in phi2 at the corner. At each reset the integrators take the residue that ``int1_step`` measures, not 0.
 
 Parameters
 ----------
@@ -52,18 +52,21 @@ Parameters
    * - Parameter
      - Source
      - Use
-   * - ``a1``, ``c2``, ``d2``
-     - cap_cmim sizes in ``$SIGNOFF_NETLIST``
-     - loop coefficients
+   * - ``a1``, ``cs1_f``, ``ci1_f``
+     - ``int1_sc_ratio`` on the extracted network, switches held in phi2
+     - first loop coefficient, kT/C, feedback factor and slew load
+   * - ``c2``, ``d2``, ``cs2_f``
+     - ``int2_sc_ratio`` on ``int2_sc``, switches held in phi2
+     - second loop coefficients, kT/C
    * - ``ota1_level_k``, ``ota1_error_k``, ``ota1_swing`` (and ``ota2_``)
-     - each OTA in its phi2 network with bench servos, incremental gain at 10 Hz for differential outputs from -0.9 to +0.9 V in 50 mV steps
+     - each OTA in its own network held in phi2 (``int1_sc``, ``int2_sc``) with bench servos, incremental gain at 10 Hz for differential outputs from -0.9 to +0.9 V in 50 mV steps
      - error e(v) = integral of dv / A(v) from 0, linear between points and beyond the ends; the swing ends where the gain falls under 20 dB or the servo lets go
    * - ``ota1_tau_s``
      - phi2 loop-gain crossover by voltage and current injection from 1 to 100 MHz, as in ``ota1_loop``
      - tau = 1 / (2 pi f_c)
    * - ``ota1_slew_vps``
      - output current of ``ota1`` with its outputs held at 0.6 V and the input pair overdriven
-     - twice that current over Ci1 in series with Cs1, plus the CMFB capacitors and 10 fF
+     - twice that current over ``ota1_slew_load_f``, which is Ci1 in series with Cs1, plus the rest of the load that ``int1_sc_ratio`` measures at each output and the output wire estimate of ``analog/int1.sp``
    * - ``ota1_noise_v``
      - ``.noise`` of ``ota1`` and the switches of ``int1_sc`` in phi2, integrated from 10 kHz to 1 GHz, times Ci1 / (Ci1 + Cs1)
      - Gaussian sample each cycle, an estimate
@@ -73,17 +76,23 @@ Parameters
    * - ``ktc1_noise_v``, ``ktc2_noise_v``
      - 2kT / Cs1 of the phi1 sample, and 4kT / Cs2, at the corner's temperature
      - Gaussian sample each cycle, an estimate
-   * - ``ota1_offset_v``, ``comparator_offset_v``, ``injection_offset_v``
-     - the circuits of ``ota1_offset``, ``comparator_offset`` and ``int1_injection`` at the seed that signoff sets
-     - input offset, comparator threshold, input offset
+   * - ``ota1_offset_v``, ``comparator_offset_v``
+     - the circuits of ``ota1_offset`` and ``comparator_offset`` at the seed that signoff sets
+     - input offset, comparator threshold
+   * - ``injection_straight_v``, ``injection_crossed_v``
+     - ``int1_injection`` at the seed, three cycles with CHOP low and three with CHOP high
+     - input offset of half A and of half B
    * - ``phase2_s``
-     - 480 ns of phi2
+     - ``clockgen_check``, from the last phase-2 switch turning on to the first turning off, the shorter of two cycles
      - settling time
+   * - ``int1_reset_residue_v``, ``int2_reset_residue_v``
+     - ``int1_step``, each integrator's differential output just before phi2 after a reset, mean over the record (``tools/settle.py``)
+     - output after a reset
    * - ``seed``
      - ``SIGNOFF_SEED``, or 1 when it is not set
      - every noise stream
 
-The noise fit leaves out the 1 / f^2 part, because it is the leakage current of the off switches integrated on Ci1 in the ``.noise`` analysis, which the sampled loop sees as a small input current. Fitted at 100 Hz alone, it had raised the flicker term by a factor of 2.6 at the fast corner. Reset residue can be given as ``int1_reset_residue_v`` and ``int2_reset_residue_v`` and is 0 unless set.
+The noise fit leaves out the 1 / f^2 part, because it is the leakage current of the off switches integrated on Ci1 in the ``.noise`` analysis, which the sampled loop sees as a small input current. Fitted at 100 Hz alone, it had raised the flicker term by a factor of 2.6 at the fast corner. Every parameter must be in the file, and one that is missing stops the model (``tests/test_model_params.py``).
 
 Parameter decks
 ---------------
@@ -133,9 +142,9 @@ Command lines
    * - ``python3 model/params.py OUTFILE``
      - writes the parameters as "name = value" lines, under signoff, and exits non-zero when a deck fails or a figure is missing
    * - ``build/model/adc_model RUNFILE WORDS``
-     - runs the converter on the parameters in RUNFILE together with ``words``, ``st``, ``input_dc``, ``tone_amplitude``, ``tone_bins``, ``levels`` with ``level_k`` (one DC level a conversion) and ``noise``, and writes "index dout result_a" for every word
+     - runs the converter on the parameters in RUNFILE together with the run settings ``words``, ``st``, ``input_dc``, ``tone_amplitude``, ``tone_bins``, ``levels`` with ``level_k`` (one DC level a conversion) and ``noise``, every one of which must be given, and writes "index dout result_a" for every word
    * - ``build/model/int1_replay PARAMS STIMULUS OUTPUT``
-     - runs the first integrator alone from lines "cycle u_v y rst" and writes "cycle v1_v" after each phi2
+     - runs the first integrator alone from lines "cycle u_v y rst chop" and writes "cycle v1_v" after each phi2
 
 ``int1_replay`` leaves the noise terms out, because the transient that it is compared with has no device noise. Every file that cannot be opened, every missing parameter and every unreadable line stops the model with a non-zero exit.
 

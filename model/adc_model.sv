@@ -20,7 +20,7 @@ module adc_model;
     bit   noise_on;
 
     sequencer sequencer (.*);
-    int1 first (.clk, .rst, .y(dac_select), .u_v, .noise_on, .v1);
+    int1 first (.clk, .rst, .y(dac_select), .chop, .u_v, .noise_on, .v1);
     int2 second (.clk, .rst, .y(dac_select), .v1, .noise_on, .v2);
 
     assign dac_select = dac_force | y;
@@ -43,16 +43,16 @@ module adc_model;
             $fatal(1, "usage: adc_model PARAMS OUTPUT");
         load(parameter_path);
         words = int'(get("words"));
-        st = get_or("st", 0.0) != 0.0;
+        st = get("st") != 0.0;
         half_cycles = st ? 32 : 512;
-        input_dc = get_or("input_dc", 0.0);
-        tone_amplitude = get_or("tone_amplitude", 0.0);
-        tone_bins = get_or("tone_bins", 0.0);
-        level_count = int'(get_or("levels", 0.0));
+        input_dc = get("input_dc");
+        tone_amplitude = get("tone_amplitude");
+        tone_bins = get("tone_bins");
+        level_count = int'(get("levels"));
         for (int k = 0; k < level_count; k++)
             levels.push_back(get($sformatf("level_%0d", k)));
         comparator_offset_v = get("comparator_offset_v");
-        noise_on = get_or("noise", 1.0) != 0.0;
+        noise_on = get("noise") != 0.0;
         first.setup();
         second.setup();
         out_file = $fopen(output_path, "w");

@@ -4,6 +4,7 @@ module int1 (
     input  logic clk,
     input  logic rst,
     input  logic y,
+    input  logic chop,
     input  real  u_v,
     input  bit   noise_on,
     output real  v1
@@ -12,6 +13,8 @@ module int1 (
 
     real a1;
     real offset_v;
+    real injection_straight_v;
+    real injection_crossed_v;
     real sample_noise_v;
     real tau_s;
     real slew_vps;
@@ -24,12 +27,14 @@ module int1 (
 
     task automatic setup();
         a1 = get("a1");
-        offset_v = get("ota1_offset_v") + get("injection_offset_v");
+        offset_v = get("ota1_offset_v");
+        injection_straight_v = get("injection_straight_v");
+        injection_crossed_v = get("injection_crossed_v");
         sample_noise_v = $sqrt(get("ktc1_noise_v") ** 2 + get("ota1_noise_v") ** 2);
         tau_s = get("ota1_tau_s");
         slew_vps = get("ota1_slew_vps");
         phase2_s = get("phase2_s");
-        residue_v = get_or("int1_reset_residue_v", 0.0);
+        residue_v = get("int1_reset_residue_v");
         curve = new("ota1");
         white = new(seed_value(), 1);
         flicker = new(seed_value(), 2, get("ota1_flicker_v2"));
@@ -58,11 +63,13 @@ module int1 (
     end
 
     // integrate in phi2
+    // u_v has passed the input switches, so the injection of the switches that CHOP selects
+    // adds to it, while the ota offset sits behind them in both halves
     always @(posedge clk) begin
         real u;
         real dac;
         #2;
-        u = u_v + offset_v;
+        u = u_v + offset_v + (chop ? injection_crossed_v : injection_straight_v);
         if (noise_on)
             u += sample_noise_v * white.gaussian() + flicker.next();
         dac = y ? VREF : -VREF;

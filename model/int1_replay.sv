@@ -8,11 +8,12 @@ module int1_replay;
     logic clk = 1'b1;
     logic rst = 1'b0;
     logic y = 1'b0;
+    logic chop = 1'b0;
     real  u_v = 0.0;
     real  v1;
     bit   noise_on;
 
-    int1 first (.clk, .rst, .y, .u_v, .noise_on, .v1);
+    int1 first (.clk, .rst, .y, .chop, .u_v, .noise_on, .v1);
 
     string parameter_path;
     string stimulus_path;
@@ -24,6 +25,7 @@ module int1_replay;
     real   level;
     int    select;
     int    reset;
+    int    crossed;
     int    previous_cycle;
     bit    written = 1'b0;
 
@@ -47,10 +49,10 @@ module int1_replay;
             void'($fgets(line, stimulus));
             if (line.len() == 0 || line.getc(0) == "#" || line.getc(0) == "\n")
                 continue;
-            if ($sscanf(line, "%d %f %d %d", cycle, level, select, reset) != 4)
+            if ($sscanf(line, "%d %f %d %d %d", cycle, level, select, reset, crossed) != 5)
                 $fatal(1, "unreadable stimulus line: %s", line);
-            if (select > 1 || select < 0 || reset > 1 || reset < 0)
-                $fatal(1, "y and rst must be 0 or 1: %s", line);
+            if (select > 1 || select < 0 || reset > 1 || reset < 0 || crossed > 1 || crossed < 0)
+                $fatal(1, "y, rst and chop must be 0 or 1: %s", line);
 
             // phi1, then phi2
             // The second integrator samples v1 at the end of the next phi1, after
@@ -58,6 +60,7 @@ module int1_replay;
             // written one phi1 late.
             rst = reset[0];
             y = select[0];
+            chop = crossed[0];
             u_v = level;
             #1 clk = 1'b0;
             #3;

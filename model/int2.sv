@@ -22,7 +22,7 @@ module int2 (
         c2 = get("c2");
         d2 = get("d2");
         sample_noise_v = get("ktc2_noise_v");
-        residue_v = get_or("int2_reset_residue_v", 0.0);
+        residue_v = get("int2_reset_residue_v");
         curve = new("ota2");
         white = new(seed_value(), 3);
         v2 = 0.0;

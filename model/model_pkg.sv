@@ -37,10 +37,6 @@ package model_pkg;
         return values[name];
     endfunction
 
-    function automatic real get_or(input string name, input real fallback);
-        return values.exists(name) ? values[name] : fallback;
-    endfunction
-
     // seeded generators
     // xorshift64* streams, so that every noise term repeats for a given seed
     // on any simulator and build

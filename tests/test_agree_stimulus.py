@@ -39,7 +39,8 @@ def test_crossed_half_flips_the_sampled_input():
              if not line.startswith("#")]
     assert float(lines[0][1]) == pytest.approx(0.48)
     assert float(lines[100][1]) == pytest.approx(-agree_stimulus.pin_input(100))
-    assert lines[100][2:] == ["1", "1"]
+    assert lines[100][2:] == ["1", "1", "1"]
+    assert lines[99][4] == "0"
 
 
 def test_pin_sources_hold_the_input_through_phase_1():

@@ -17,14 +17,14 @@ for line in open(sys.argv[1]):
     name, value = line.split("=")
     settings[name.strip()] = float(value)
 count = int(settings["words"])
-if "tone_amplitude" in settings:
+if settings["tone_amplitude"] != 0:
     scale = settings["tone_amplitude"] / 0.6 * 512 * 511
     words = [round(scale * math.sin(2 * math.pi * settings["tone_bins"] * k / count)) for k in range(count)]
-elif "levels" in settings:
+elif settings["levels"] != 0:
     words = [{first}, {second}]
 else:
     words = [{lone}]
-if {fail_lone} and "levels" not in settings and "tone_amplitude" not in settings:
+if {fail_lone} and settings["levels"] == 0 and settings["tone_amplitude"] == 0:
     sys.exit(1)
 with open(sys.argv[2], "w") as out:
     for index, word in enumerate(words):
@@ -46,7 +46,9 @@ def bench(tmp_path, monkeypatch, first=261630, second=109005, lone=109003, fail_
         with open(path, "w") as out:
             out.write("seed = 1\n")
         values = {"ktc1_noise_v": 90e-6, "ota1_noise_v": 210e-6, "ota1_flicker_v2": 3e-10,
-                  "a1": 0.2, "ota1_gain_db": 76.7, "ota1_tau_s": 14e-9}
+                  "a1": 0.2, "c2": 0.33, "d2": 0.13, "phase2_s": 457e-9, "ota1_slew_load_f": 1.3e-12,
+                  "int1_reset_residue_v": 1.4e-6, "int2_reset_residue_v": -2e-6,
+                  "ota1_gain_db": 76.7, "ota1_tau_s": 14e-9}
         return path, values
 
     monkeypatch.setattr(model_bench, "parameters", parameters)

@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -9,60 +10,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import params  # noqa: E402
 from params import ParameterError  # noqa: E402
 
-FIRST = """.subckt int1_sc inp inn refp refn outp outn ota_inp ota_inn cmc vbn
-X23 tn bn cap_cmim l=25.8u w=25.8u
-X38 tp bp cap_cmim l=25.8u w=25.8u
-X16 ota_inp outn cap_cmim l=57.7u w=57.7u
-X29 ota_inn outp cap_cmim l={ci}u w={ci}u
-C1 tp 0 1.2f
-.ends int1_sc
-"""
-
-SECOND = """.subckt int2_sc inp inn refp refn outp outn ota_inp ota_inn cmc vbn
-xcsp tp bp cap_cmim w=18.25u l=18.25u
-xcsn tn bn cap_cmim w=18.25u l=18.25u
-xcdp dtp bp cap_cmim w=11.55u l=11.55u
-xcdn dtn bn cap_cmim w=11.55u l=11.55u
-xcip ota_inn outp cap_cmim w=31.6u l=31.6u
-xcin ota_inp outn cap_cmim w=31.6u l=31.6u
-.ends int2_sc
-"""
-
-
-def test_coefficients_known_answer():
-    values = params.loop_coefficients(FIRST.format(ci=57.7) + SECOND, "typ")
-    # area and fringe of the kit's cap_cmim: 1002.6 fF over 5003.2 fF
-    assert values["a1"] == pytest.approx(0.20039, abs=1e-4)
-    assert values["c2"] == pytest.approx(0.3344, abs=1e-3)
-    assert values["d2"] == pytest.approx(0.1344, abs=1e-3)
-    assert values["cs1_f"] == pytest.approx(1.0026e-12, rel=1e-3)
-
-
-def test_one_integrating_capacitor_small_moves_a1():
-    values = params.loop_coefficients(FIRST.format(ci=25.8) + SECOND, "typ")
-    assert values["a1"] == pytest.approx((0.2004 + 1.0) / 2, abs=2e-3)
-
-
-def test_missing_capacitor_fails():
-    netlist = FIRST.format(ci=57.7).replace("X38 tp bp", "X38 tp bq") + SECOND
-    with pytest.raises(ParameterError):
-        params.loop_coefficients(netlist, "typ")
-
-
-def test_missing_cell_or_corner_fails():
-    with pytest.raises(ParameterError):
-        params.loop_coefficients(FIRST.format(ci=57.7), "typ")
-    with pytest.raises(ParameterError):
-        params.loop_coefficients(FIRST.format(ci=57.7) + SECOND, "hot")
-
-
 def rows_with(gain_at):
-    return [[level, level, gain_at(level), level, gain_at(level)] for level in params.OUTPUT_LEVELS]
+    return [[level, level, gain_at(level)] for level in params.OUTPUT_LEVELS]
 
 
 def test_gain_table_known_answer():
     # 1000 inside 0.6 V, then 5, so the swing is 0.6 V and the error at 0.5 V is 0.5 mV
-    values = params.gain_table(rows_with(lambda level: 1000.0 if abs(level) <= 0.6 + 1e-9 else 5.0), 1, "ota1")
+    values = params.gain_table(rows_with(lambda level: 1000.0 if abs(level) <= 0.6 + 1e-9 else 5.0), "ota1")
     assert values["ota1_swing"] == pytest.approx(0.6)
     assert values["ota1_points"] == 25
     levels = [values[f"ota1_level_{k}"] for k in range(25)]
@@ -73,16 +27,16 @@ def test_gain_table_known_answer():
 
 
 def test_gain_table_uneven_swing_takes_the_smaller_side():
-    values = params.gain_table(rows_with(lambda level: 1000.0 if -0.4 <= level <= 0.7 else 2.0), 1, "ota1")
+    values = params.gain_table(rows_with(lambda level: 1000.0 if -0.4 <= level <= 0.7 else 2.0), "ota1")
     assert values["ota1_swing"] == pytest.approx(0.4)
-    values = params.gain_table(rows_with(lambda level: 1000.0 if -0.7 <= level <= 0.4 else 2.0), 1, "ota1")
+    values = params.gain_table(rows_with(lambda level: 1000.0 if -0.7 <= level <= 0.4 else 2.0), "ota1")
     assert values["ota1_swing"] == pytest.approx(0.4)
 
 
 def test_gain_table_without_servo_fails():
-    rows = [[level, 0.9, 1000.0, 0.9, 1000.0] for level in params.OUTPUT_LEVELS]
+    rows = [[level, 0.9, 1000.0] for level in params.OUTPUT_LEVELS]
     with pytest.raises(ParameterError):
-        params.gain_table(rows, 1, "ota1")
+        params.gain_table(rows, "ota1")
 
 
 def test_noise_known_answer():
@@ -130,8 +84,8 @@ def test_table_garbled_or_empty_fails(tmp_path):
 
 def write_levels(tmp_path, levels):
     path = tmp_path / "levels.txt"
-    lines = ["# level out1 gain1 out2 gain2"]
-    lines += [f"{level:g} {level:g} 6845.1 {level:g} 209.8" for level in levels]
+    lines = ["# level out gain"]
+    lines += [f"{level:g} {level:g} 6845.1" for level in levels]
     path.write_text("\n".join(lines) + "\n")
     return str(path)
 
@@ -150,7 +104,7 @@ def test_level_rows_short_or_out_of_order_fail(tmp_path):
     with pytest.raises(ParameterError):
         params.level_rows(write_levels(tmp_path, swapped))
     path = tmp_path / "levels.txt"
-    path.write_text("# level out1 gain1 out2 gain2\n0 0 6845.1 0\n")
+    path.write_text("# level out gain\n0 0\n")
     with pytest.raises(ParameterError):
         params.level_rows(str(path))
 
@@ -196,3 +150,48 @@ def test_run_deck_error_in_the_log_fails(tmp_path, monkeypatch, line):
     fake_ngspice(tmp_path, monkeypatch, f"echo '{line}'\necho 'injection_offset_mv = 1000'\n")
     with pytest.raises(ParameterError):
         params.run_deck(str(tmp_path), "int1_injection", "title\n.end\n")
+
+
+def test_wire_estimate_reads_the_assembly():
+    assert params.wire_estimate("cw_outp") == pytest.approx(10e-15)
+    with pytest.raises(ParameterError):
+        params.wire_estimate("cw_nowhere")
+
+
+def test_post_figures_missing_record_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        params.post_figures(str(tmp_path), "settle.py", "step.txt", ["int1_reset_residue_uv"])
+
+
+# the model itself, on the logic testbench's parameters
+
+MODEL = os.path.join(params.ROOT, "build", "model", "adc_model")
+LOGIC_PARAMETERS = os.path.join(params.ROOT, "tests", "cases", "model_params_tt.txt")
+SELF_TEST = {"st": 1, "input_dc": 0.25, "tone_amplitude": 0, "tone_bins": 0, "levels": 0, "noise": 0, "words": 1}
+
+
+def run_model(tmp_path, dropped=None):
+    assert os.access(MODEL, os.X_OK), "make model builds the model"
+    with open(LOGIC_PARAMETERS) as source:
+        lines = source.readlines()
+    lines += [f"{name} = {value}\n" for name, value in SELF_TEST.items()]
+    lines = [line for line in lines if line.split("=")[0].strip() != dropped]
+    run = tmp_path / "run.txt"
+    run.write_text("".join(lines))
+    return subprocess.run([MODEL, str(run), str(tmp_path / "words.txt")], capture_output=True, text=True)
+
+
+def test_model_converts_on_the_logic_parameters(tmp_path):
+    result = run_model(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    word = int((tmp_path / "words.txt").read_text().splitlines()[1].split()[1])
+    # 0.25 V of 0.6 V over two 32-cycle halves, M (M - 1) = 992 counts a volt of Vref
+    assert word == pytest.approx(0.25 / 0.6 * 32 * 31, abs=5)
+
+
+@pytest.mark.parametrize("name", ["int1_reset_residue_v", "int2_reset_residue_v", "injection_crossed_v",
+                                  "phase2_s", "a1", "noise"])
+def test_model_without_a_value_fails(tmp_path, name):
+    result = run_model(tmp_path, dropped=name)
+    assert result.returncode != 0
+    assert f"{name} is missing" in result.stdout + result.stderr

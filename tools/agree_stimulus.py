@@ -50,11 +50,11 @@ def stimulus_text(rows):
         f"# pin input {AMPLITUDE} V cos(2 pi n / {PERIOD_CYCLES}), straight in cycles 0 to {HALF - 1} and crossed from {HALF}",
         "# y from the ideal loop (tools/ideal_loop.py), reset and +1 forced in cycles 0 and 100",
         "# an output sample is taken at the end of phi1 of the next cycle, so the cycle ahead of a reset reads the reset level",
-        "# cycle u_v y rst",
+        "# cycle u_v y rst chop",
     ]
     for cycle, pin, chop, reset, decision in rows:
         seen = -pin if chop else pin
-        lines.append(f"{cycle} {seen:.4f} {int(decision > 0)} {int(reset)}")
+        lines.append(f"{cycle} {seen:.4f} {int(decision > 0)} {int(reset)} {int(chop)}")
     return "\n".join(lines) + "\n"
 
 

@@ -41,7 +41,7 @@ module sequencer_tb;
 
     assign dac_select = dac_force | comparator;
 
-    int1 first (.clk, .rst, .y(dac_select), .u_v, .noise_on, .v1);
+    int1 first (.clk, .rst, .y(dac_select), .chop, .u_v, .noise_on, .v1);
     int2 second (.clk, .rst, .y(dac_select), .v1, .noise_on, .v2);
 
     initial begin
