@@ -57,6 +57,8 @@ lin in_r ota_inn 1e12
 set num_threads=1
 
 * keepopinfo keeps the operating point of each ac, so no op of its own is run
+* the gain is read at 1 khz, far under the 27 khz pole of ota2, because at 10 hz the
+* leakage of the off switches into the high-impedance nodes still adds gain at 85 c
 option keepopinfo
 alter @vinjp[acmag]=0.5
 alter @vinjn[acmag]=0.5
@@ -64,7 +66,7 @@ alter @vinjn[acphase]=180
 echo "# level out gain" > ota2_levels.txt
 foreach level -0.9 -0.85 -0.8 -0.75 -0.7 -0.65 -0.6 -0.55 -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9
   alter vtarget dc=$level
-  ac lin 1 10 10
+  ac lin 1 1k 1k
   let gain = mag((v(outp)-v(outn))/(v(ota_inp)-v(ota_inn)))
   set gain_text = "$&gain"
   setplot previous

@@ -252,10 +252,10 @@ def extract(out_path):
     values["cs1_f"] = 1e-12 * (first["cs_p_pf"] + first["cs_n_pf"]) / 2
     values["ci1_f"] = 1e-12 * (first["ci_p_pf"] + first["ci_n_pf"]) / 2
     output_load = 1e-12 * (first["out_p_pf"] + first["out_n_pf"]) / 2 - values["ci1_f"]
-    second = run.bench("int2_sc_ratio", ["c2", "d2", "cs2_pf"])
+    second = run.bench("int2_sc_ratio", ["c2", "d2", "cs_p_pf", "cs_n_pf"])
     values["c2"] = second["c2"]
     values["d2"] = second["d2"]
-    values["cs2_f"] = 1e-12 * second["cs2_pf"]
+    values["cs2_f"] = 1e-12 * (second["cs_p_pf"] + second["cs_n_pf"]) / 2
 
     # settling window and reset residues
     values["phase2_s"] = 1e-9 * run.bench("clockgen_check", ["phase2_ns"])["phase2_ns"]
