@@ -8,13 +8,16 @@ vddd vddd 0 {vdd}
 * pins through their source impedance
 * clock edges of 5 ns in ten segments, so that every step across the logic threshold is short
 * a single 5 ns ramp stopped the transient solver where the pin crossed the input thresholds
-vclk clk_src 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5} 
+vclk cycles 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5} 
 + 3n {vdd*0.4} 3.5n {vdd*0.3} 4n {vdd*0.2} 4.5n {vdd*0.1} 5n {0} 500n {0} 500.5n {vdd*0.1} 
 + 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7} 
 + 504n {vdd*0.8} 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0
+* the high phase that starts at 12.5 us is held until 15 us, and the integrator's value at
+* its end is the final value that the settling is judged against, so that a slow doublet shows
+bclk clk_src 0 v = (time > 12.7u && time < 15u) ? vdd : v(cycles)
 rclk clk_src clk 1k
 * starts powered down, so the operating point is the sleep state and every latch is defined
-ven en_src 0 pwl(0 0 2.2u 0 2.205u {vdd})
+ven en_src 0 pwl(0 0 0.2u 0 0.205u {vdd})
 ren en_src en 1k
 vrefp refp_src 0 0.9
 rrefp refp_src refp 1k
@@ -48,13 +51,15 @@ xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda 0 comparator
 .option rshunt=1e11
 
 .control
-save v(v1p) v(v1n) v(p2e)
-tran 1n 24u 18u 2n
+save v(v1p) v(v1n) v(v2p) v(v2n) v(p2e)
+tran 1n 15.1u 9u 2n
 set wr_singlescale
 set wr_vecnames
 let v1p = v(v1p)
 let v1n = v(v1n)
+let v2p = v(v2p)
+let v2n = v(v2n)
 let p2e = v(p2e)
-wrdata step.txt v1p v1n p2e
+wrdata step.txt v1p v1n v2p v2n p2e
 .endc
 .end

@@ -32,7 +32,7 @@ xdut inp inn refp refn clk en st rst_n
 cload_drdy drdy 0 10f
 
 .control
-save v(clk) v(en) v(xdut.xbias.ra) v(xdut.xbias.rb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(clk) v(en) v(refp) v(refn) v(xdut.xbias.ra) v(xdut.xbias.rb) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 * xspice devices would cut trtol to 1 and triple the time steps, so the analog default is kept
 set xtrtol=7
 tran 10n 40u 0 10n
@@ -43,6 +43,8 @@ let en = v(en)
 let vr = v(xdut.xbias.ra) - v(xdut.xbias.rb)
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
 let cm2 = (v(xdut.v2p) + v(xdut.v2n)) / 2
-wrdata wake.txt clk en vr cm1 cm2
+* both sc-cmfb loops refresh from refp and refn, so the pins' midpoint is the target of both
+let cmref = (v(refp) + v(refn)) / 2
+wrdata wake.txt clk en vr cm1 cm2 cmref
 .endc
 .end

@@ -1,9 +1,12 @@
-"""Settling of the first integrator in phi2, from an int1_step record."""
+"""Settling of the first integrator in one long phi2, and the reset residues, from an int1_step record."""
 
 import os
 import sys
 
 from waveform import WaveformError, column, crossings, read_table, value_at
+
+# shortest phi2 that counts as the long one, whose end gives the final value
+LONG_PHASE = 2e-6
 
 
 def settle_time(times, values, start, end, tolerance_share):
@@ -41,28 +44,49 @@ def phase_windows(times, phase, vdd):
     return windows
 
 
+def long_window(windows, shortest=LONG_PHASE):
+    """The one phi2 window of at least shortest seconds."""
+    held = [window for window in windows if window[1] - window[0] >= shortest]
+    if len(held) != 1:
+        raise WaveformError(f"expected one phi2 window of at least {shortest * 1e6:.3g} us, found {len(held)}")
+    return held[0]
+
+
+def residues(times, values, windows, lead=2e-9):
+    """Values read lead seconds before each window opens, in the gap after the reset phase.
+
+    The first integrator is still recovering there from the kick of its opening reset switches,
+    and the edge of p2e starts to couple into the second, so both readings hold to a few uV only.
+    """
+    return [value_at(times, values, rise - lead) for rise, _ in windows]
+
+
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     name = arguments[0] if arguments else "step.txt"
     try:
         table = read_table(os.path.join(folder, name))
         times = column(table, "time")
-        output = [p - n for p, n in zip(column(table, "v1p"), column(table, "v1n"))]
+        first = [p - n for p, n in zip(column(table, "v1p"), column(table, "v1n"))]
+        second = [p - n for p, n in zip(column(table, "v2p"), column(table, "v2n"))]
         vdd = max(column(table, "p2e"))
         windows = phase_windows(times, column(table, "p2e"), vdd)
-        if len(windows) < 2:
+        if len(windows) < 3:
             raise WaveformError(f"only {len(windows)} complete phi2 windows in the record")
+        rise, fall = long_window(windows)
+
         # the final value is read 2 ns before the phase ends, ahead of the next switching edge
-        results = [settle_time(times, output, rise, fall - 2e-9, 1e-3) for rise, fall in windows[1:]]
+        seconds, step = settle_time(times, first, rise, fall - 2e-9, 1e-3)
+        first_residues = residues(times, first, windows)
+        second_residues = residues(times, second, windows)
     except WaveformError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    worst = max(results, key=lambda result: result[0])
-    # residue read in the non-overlap gap, before phi2 starts to move charge
-    residue = max(abs(value_at(times, output, rise - 2e-9)) for rise, _ in windows[1:])
-    print(f"settle_ns = {worst[0] * 1e9:.4g}")
-    print(f"step_mv = {abs(worst[1]) * 1e3:.4g}")
-    print(f"int_reset_uv = {residue * 1e6:.4g}")
+    print(f"settle_ns = {seconds * 1e9:.4g}")
+    print(f"step_mv = {abs(step) * 1e3:.4g}")
+    print(f"int_reset_uv = {max(abs(value) for value in first_residues) * 1e6:.4g}")
+    print(f"int1_reset_residue_uv = {sum(first_residues) / len(first_residues) * 1e6:.4g}")
+    print(f"int2_reset_residue_uv = {sum(second_residues) / len(second_residues) * 1e6:.4g}")
     return 0
 
 
