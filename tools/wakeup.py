@@ -57,6 +57,8 @@ def wake_time(table, enable_time, vdd, bias_share=0.02, cm_band=0.02, tail=5):
     targets = sampled(times, column(table, "cmref"), samples)
     for name in ("cm1", "cm2"):
         errors = [value - target for value, target in zip(sampled(times, column(table, name), samples), targets)]
+        if abs(errors[-1]) > cm_band:
+            raise WaveformError(f"{name} ends {errors[-1] * 1e3:.4g} mV from its target, outside {cm_band * 1e3:.3g} mV")
         moment = last_outside(samples, errors, enable_time, 0.0, cm_band)
         if moment > samples[-tail]:
             raise WaveformError(f"{name} is within {cm_band * 1e3:.3g} mV of its target for fewer than {tail} cycles")
