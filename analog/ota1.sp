@@ -10,13 +10,14 @@ xm1 vddo enb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68
 * input pair
 * 25 uA, 12.5 times the bias branch
 xm2 tail vbp vddo vdda sg13_lv_pmos w=60u l=2u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u
-* gm/Id 10 at 12.5 uA
-xm3 foldn inp tail tail sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm4 foldp inn tail tail sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* gm/Id 14 at 12.5 uA, large against flicker noise
+xm3 foldn inp tail tail sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm4 foldp inn tail tail sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * output branch p
 * 25 uA at cmc = vbn
-xm5 foldp cmc vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 4 um long against flicker noise, which reaches the input at gm5 / gm3, about 1.5
+xm5 foldp cmc vss vss sg13_lv_nmos w=18u l=4u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 * gm/Id 15 at 12.5 uA
 xm6 outp ngatep foldp vss sg13_lv_nmos w=3.5u l=0.5u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xm7 outp pgatep topp vdda sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=4.76p ps=28.68u pd=28.68u
@@ -52,7 +53,7 @@ xm15 pgatep pshiftp vddo vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p 
 xm16 pgatep sinkbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * output branch n
-xm17 foldn cmc vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm17 foldn cmc vss vss sg13_lv_nmos w=18u l=4u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 xm18 outn ngaten foldn vss sg13_lv_nmos w=3.5u l=0.5u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xm19 outn pgaten topn vdda sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 xm20 topn vbp vddo vdda sg13_lv_pmos w=30u l=2u ng=3 as=10.2p ad=10.2p ps=60.68u pd=60.68u

@@ -116,17 +116,17 @@ for side, flip, n in ((-1, False, "p"), (1, True, "n")):
     mos("pmos", "2.4u", "2u", 1, at(-37.94), P1, "pgate" + n, "pshift" + n, "vddo", flip)
 
     # level shift in a well of its own, tied to its source
-    mos("pmos", "5u", "1u", 1, at(-16.0), P2, "vss", "fold" + n, "nshift" + n, flip)
-    tap("ntap1", -18.6 if side < 0 else 17.6, P2, "nshift" + n)
-    box(NWELL, at(-19.9), P2 - 1.3, at(-13.9), P2 + 5.4)
+    mos("pmos", "5u", "1u", 1, at(-34.4), P2, "vss", "fold" + n, "nshift" + n, flip)
+    tap("ntap1", -37.0 if side < 0 else 36.0, P2, "nshift" + n)
+    box(NWELL, at(-38.3), P2 - 1.3, at(-32.3), P2 + 5.4)
 
     mos("nmos", "0.4u", "2u", 1, at(-5.52), N, "pshift" + n, "sinkbias", "vss", flip)
     mos("nmos", "0.4u", "2u", 1, at(-9.70), N, "pgate" + n, "sinkbias", "vss", flip)
     mos("nmos", "4u", "1u", 1, at(-12.88), N, "vddo", "top" + n, "pshift" + n, flip)
     mos("nmos", "3.5u", "0.5u", 1, at(-15.56), N, "out" + n, "ngate" + n, "fold" + n, flip)
-    mos("nmos", "10u", "2u", 1, at(-19.74), N, "fold" + n, "cmc", "vss", flip)
-    mos("nmos", "0.3u", "8u", 1, at(-29.92), N, "ngate" + n, "nshift" + n, "vss", flip)
-    tap("ptap1", -32.2 if side < 0 else 31.42, N, "vss")
+    mos("nmos", "18u", "4u", 2, at(-26.12), N, "fold" + n, "cmc", "vss", flip)
+    mos("nmos", "0.3u", "8u", 1, at(-36.3), N, "ngate" + n, "nshift" + n, "vss", flip)
+    tap("ptap1", -38.58 if side < 0 else 37.8, N, "vss")
 
 mos("nmos", "0.4u", "2u", 1, -1.34, N, "sinkbias", "sinkbias", "vss")
 
@@ -134,16 +134,19 @@ mos("nmos", "0.4u", "2u", 1, -1.34, N, "sinkbias", "sinkbias", "vss")
 for x in (-24.0, -12.0, 0.0, 12.0, 24.0):
     tap("ptap1", x - 0.39, T, "vss")
 
-# input pair, split in halves as dummy A B B A dummy for a common centroid
+# input pair, split in halves as dummy A B B A dummy for a common centroid, each dummy one finger
 pair = [("tail", "tail"), ("foldn", "inp"), ("foldp", "inn"), ("foldp", "inn"), ("foldn", "inp"), ("tail", "tail")]
-for index, (drain, gate) in enumerate(pair):
-    mos("pmos", "5u", "1u", 1, -8.85 + 3.2 * index, P2, drain, gate, "tail")
+for x, (drain, gate) in zip((-27.22, -23.02, -11.68, 1.86, 13.2, 24.54), pair):
+    fingers = 1 if drain == "tail" else 4
+    mos("pmos", f"{5 * fingers}u", "2u", fingers, x, P2, drain, gate, "tail")
 
 # inn is drawn as long as inp so that both inputs see the same coupling to their neighbours
 tracks[("inn", rows[P2]["inn"])] += tracks[("inp", rows[P2]["inp"])]
-tap("ntap1", -11.2, P2, "tail")
-tap("ntap1", 10.2, P2, "tail")
-box(NWELL, -12.5, P2 - 1.3, 12.5, P2 + 5.4)
+# the middle tie keeps every pair finger within the latch-up distance of a tie
+tap("ntap1", -29.57, P2, "tail")
+tap("ntap1", -0.5, P2, "tail")
+tap("ntap1", 28.59, P2, "tail")
+box(NWELL, -30.9, P2 - 1.3, 30.9, P2 + 5.4)
 
 # vertical trunks on metal3
 trunk("vddo", 0.0, [rows[N]["vddo"], rows[P1]["vddo"]])
