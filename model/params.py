@@ -232,10 +232,12 @@ class Extraction:
         self.header, self.netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         self.kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
 
+    def output(self, name):
+        return run_deck(self.folder, name, deck_text(f"model parameters: {name}", bench_body(name),
+                                                     self.header, self.netlist))
+
     def bench(self, name, names):
-        output = run_deck(self.folder, name, deck_text(f"model parameters: {name}", bench_body(name),
-                                                       self.header, self.netlist))
-        return figures(output, names, name)
+        return figures(self.output(name), names, name)
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -265,7 +267,8 @@ def extract(out_path):
     values["int2_reset_residue_v"] = 1e-6 * residues["int2_reset_residue_uv"]
 
     # ota gain tables, phi2 crossover and noise of ota1
-    output = run.bench("ota1_model", ["ota1_levels_done", "loop_start_db", "crossover_hz"])
+    output = run.output("ota1_model")
+    figures(output, ["ota1_levels_done"], "ota1_model")
     values.update(gain_table(level_rows(run.path("ota1_levels.txt")), "ota1"))
     run.bench("ota2_levels", ["ota2_levels_done"])
     values.update(gain_table(level_rows(run.path("ota2_levels.txt")), "ota2"))
