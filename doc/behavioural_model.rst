@@ -59,7 +59,7 @@ Parameters
      - ``int2_sc_ratio`` on ``int2_sc``, switches held in phi2
      - second loop coefficients, kT/C
    * - ``ota1_level_k``, ``ota1_error_k``, ``ota1_swing`` (and ``ota2_``)
-     - each OTA in its own network held in phi2 (``int1_sc``, ``int2_sc``) with bench servos, incremental gain at 10 Hz for differential outputs from -0.9 to +0.9 V in 50 mV steps
+     - each OTA in its own network held in phi2 (``int1_sc``, ``int2_sc``) with bench servos, incremental gain (at 10 Hz for ota1 and 1 kHz for ota2) for differential outputs from -0.9 to +0.9 V in 50 mV steps
      - error e(v) = integral of dv / A(v) from 0, linear between points and beyond the ends; the swing ends where the gain falls under 20 dB or the servo lets go
    * - ``ota1_tau_s``
      - phi2 loop-gain crossover by voltage and current injection from 1 to 100 MHz, as in ``ota1_loop``
@@ -97,7 +97,7 @@ The noise fit leaves out the 1 / f^2 part, because it is the leakage current of 
 Parameter decks
 ---------------
 
-``model/params.py`` runs six ngspice decks in ``$SIGNOFF_DIR/params/`` and writes the CPU time of each to ``cpu_seconds.txt`` there. The level sweep keeps the operating point that each ``ac`` analysis solves (``option keepopinfo``), so every level costs one operating point. Both OTA copies stay in one circuit, because a mismatch sample draws its devices in netlist order, and a deck with the ``ota2`` copy alone gives that copy another sample. The three offset decks are the CI benches as they stand. Each computes little beyond its parameter, and the 90 ns that ``int1_injection`` runs past its last measurement (at 6.51 us) are about 1 % of its time.
+``model/params.py`` runs ten plain decks from ``benches/``, each with the corner's header and netlist placed under its title line as signoff places them, in ``$SIGNOFF_DIR/params/``, and writes the CPU time of each to ``cpu_seconds.txt`` there. Six of them are CI benches as they stand (``int1_sc_ratio``, ``clockgen_check``, ``int1_step``, ``ota1_offset``, ``comparator_offset``, ``int1_injection``), and the residues of ``int1_step`` are read by ``tools/settle.py`` as in CI. The level sweeps keep the operating point that each ``ac`` analysis solves (``option keepopinfo``), so every level costs one operating point. ``ota1_model`` reads the gain at 10 Hz. ``ota2_levels`` reads it at 1 kHz, far under the 27 kHz pole of ota2, because at 85 C the leakage of the off switches of ``int2_sc`` into its high-impedance nodes still raised the 10 Hz gain at 0.45 V by 28 %.
 
 .. list-table::
    :header-rows: 1
@@ -106,29 +106,41 @@ Parameter decks
    * - Deck
      - Simulation
      - CPU-seconds at tt
-   * - ``ota_levels``
-     - both OTA copies, one ``ac`` point at 10 Hz at each of the 37 output levels
-     - 22.2
-   * - ``ota1``
-     - ``.noise`` of the ``ota1`` copy from 100 Hz to 1 GHz, and its phi2 loop gain from 1 to 100 MHz in two ``ac`` runs
-     - 1.2
-   * - ``slew``
+   * - ``int1_sc_ratio``
+     - extracted ``int1_sc`` held in phi2, four ``ac`` points at 10 kHz
+     - 0.3
+   * - ``int2_sc_ratio``
+     - two copies of ``int2_sc``, one held in phi1 and one in phi2, ``ac`` at 10 kHz
+     - 0.6
+   * - ``clockgen_check``
+     - 26 us of the clock generator and bias
+     - 19.6
+   * - ``int1_step``
+     - 15.1 us of both integrators with the clock generator and the comparator
+     - 53.1
+   * - ``ota1_model``
+     - ``.noise`` of ota1 in the phi2 network from 100 Hz to 1 GHz, its phi2 loop gain from 1 to 100 MHz, then one ``ac`` point at each of the 37 output levels
+     - 14.8
+   * - ``ota2_levels``
+     - ota2 in ``int2_sc`` held in phi2, one ``ac`` point at each of the 37 output levels
+     - 8.5
+   * - ``ota1_slew``
      - operating point of ``ota1`` with the input pair overdriven
-     - 0.35
+     - 0.4
    * - ``ota1_offset``
-     - ``benches/ota1_offset.sp``, one operating point
-     - 0.43
+     - one operating point
+     - 0.5
    * - ``comparator_offset``
-     - ``benches/comparator_offset.sp``, 18 us of bisection
-     - 5.7
+     - 18 us of bisection
+     - 5.1
    * - ``int1_injection``
-     - ``benches/int1_injection.sp``, 6.6 us of both integrators with the clock generator and the comparator
-     - 26.2
+     - 12.6 us of both integrators with the clock generator and the comparator, CHOP raised at 9 us
+     - 37.4
    * - total
      -
-     - 56
+     - 140
 
-The times come from ``signoff sim signoff/halfcyclechopadc.toml model_sndr --corner tt`` on commit d42ae5d, on a machine shared with other simulations, and they vary by up to a third between runs. Every operating point of the level sweep takes about 1,000 Newton iterations, most of them in gmin stepping. The operating point of ``int1_injection`` takes about 3,200, because gmin and source stepping both fail there and ngspice finds it by a transient.
+The times come from ``signoff sim signoff/halfcyclechopadc.toml model_sndr --corner tt`` on the netlists of the first OTA with the 40 um input pair, on a machine shared with other simulations. Every run of ``model_sndr``, ``model_offset`` and ``int1_agree`` pays them once.
 
 Command lines
 -------------

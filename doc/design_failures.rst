@@ -117,6 +117,15 @@ Charge-injection imbalance of the drawn network
 
    Note that the bench reads the voltage across Cs1, while the integrator takes the charge of the floating bottom-plate node, which a top-plate step after p1e does not change. On the old layout, balancing the couplings moved the integrator's differential output at the end of phi2 by 1.8 uV, that is 0.009 mV at the input for a1 = 0.2, while the bench figure moved by 0.100 mV. Most of the old systematic term therefore came from the way the bench reads the sample, which counts every top-plate step after the bottom plates have opened at the ratio of the bottom-plate parasitic to Cs1. The bench was left as it is.
 
+Flicker of the OTA sinks
+   A larger input pair alone did not quiet ``ota1``. At 1 kHz the ``.noise`` analysis of the phi2 network (schematic ``ota1``, extracted ``int1_sc``, tt) gave 44 % of the input-referred flicker power to the input pair and 35 % to the NMOS sinks ``xm5`` and ``xm17``, whose noise reaches the input at gm5 / gm3 = 2.0. The pair became 40/2 um and the sinks 18/4 um, which brought the flicker at 1 kHz from 546 to 264 nV/rtHz. Sinks of 20/4 um balanced ``cmc`` 23 mV below ``vbn``, and longer pairs (40/3 and 20/4 um) lost gm, so more of the sinks' noise reached the input (460 and 614 nV/rtHz in total against 390 nV/rtHz in a first sizing).
+
+Latch-up spacing in the wider pair row
+   The eight-finger halves of the input pair put the middle of the PMOS row more than the LU.a distance from a well tie, at x = +-4 um. A well tie sits at the middle of the tail row.
+
+Booster peaking in the schematic OTA
+   A model run with every block from its schematic (``signoff sim --schematic``) gave 13.4 uV of white noise after decimation and 80.5 dB at slow. The NMOS gain-boost loop of ``ota1`` (``xm11``, ``xm12``) peaks near 89 MHz in the schematic, 70 nV/rtHz before the pair was enlarged, and the wiring of ``ngatep`` and ``ngaten`` in the extracted cell damps the peak to 10.5 nV/rtHz. About 20 fF on each booster output removes it from the schematic as well. The benches and the model use the extracted cell, so the schematic was left as it is.
+
 Benches and simulation
 ----------------------
 
@@ -161,6 +170,9 @@ Model parameters of the agreement bench
 
 Replay read right after phi2
    The first ``int1_replay`` wrote each cycle's output at the end of its phi2, while the transistor bench reads it where the second integrator samples it, at the end of the next phi1. In the phi1 of a reset cycle the outputs are shorted, so the cycle ahead of each reset would have differed by the whole integrator output, 10 to 20 mV rms over the record. The replay now writes each cycle's value after the next cycle's reset has been applied.
+
+Second OTA gain read through switch leakage
+   The first ``ota2_levels`` read the incremental gain at 10 Hz, as the ``ota1`` sweep does. In ``int2_sc`` at the fast corner it gave 108.9 at 0.45 V against 85.0 at 1 and 10 kHz and 89.3 with ideal capacitors, because the leakage of the off switches into the high-impedance input and ``cmc`` nodes still acts at 10 Hz at 85 C. The deck reads the gain at 1 kHz, far under the 27 kHz pole of ``ota2``.
 
 Logic flow
 ----------

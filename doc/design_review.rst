@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it: headroom and range at the worst corner, stability with the real loads, the sequencer's behaviour across half edges and sleep, and the CPU time of the longest transistor run. Each finding below was fixed in the plan or in the circuit. A second set of cases (rows 8 to 10) was worked on the plan later and each case was checked against the circuit. Row 16 comes from the review of the plan for the transient cost.
+The plan was reviewed before design work by working concrete cases through it: headroom and range at the worst corner, stability with the real loads, the sequencer's behaviour across half edges and sleep, and the CPU time of the longest transistor run. Each finding below was fixed in the plan or in the circuit. A second set of cases (rows 8 to 10) was worked on the plan later and each case was checked against the circuit. Row 16 comes from the review of the plan for the transient cost, and rows 17 to 21 from a review of the model, benches and netlists after the specification was built, each a place where a row could pass while the circuit was broken.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,28 @@ The plan was reviewed before design work by working concrete cases through it: h
      - CI time target unreachable
      - Targets of 2.0 CPU seconds a cycle for the normal-mode netlist and 2.4 with the low-voltage circuits, on the 45-cycle window, and at most 120 CPU minutes of simulation in CI. The clock generator is rebuilt with 49 MOS around two bias-starved ramps whose gaps hold from 0.72 to 1.32 V (rows ``clock_gap_low_supply_slow`` and ``clock_gap_low_supply_fast``), the comparator loses 7 MOS, and the model benches extract their parameters once for each corner and seed. KLU saved 8 % more but stopped ``conv_selftest`` at slow and stays only in ``powerdown``. The window costs about 2.9 CPU seconds a cycle on a quiet machine, 14 % less than before, and ``conv_full`` 3.54 against 4.10 CPU seconds a cycle side by side with the old netlist, and the target of 2.0 stands unmet in ``signoff/pending`` with three recorded attempts (``doc/transient_window.rst``).
      - The window's accepted and rejected points, iterations and CPU seconds a cycle before and after are in the README and ``doc/transient_window.rst``, together with a window whose clock comes from ideal sources; ``.ci/run`` prints its wall and CPU time; one clean-clone run on two cores is recorded in the README.
+   * - 17
+     - The model added the OTA offset and the charge-injection offset after the chop had flipped the input, so both cancelled exactly in every word and ``model_offset`` could not see a difference between the straight and the crossed input switches. ``int1_injection`` held CHOP low, so the crossed switches were never measured, and it reached its operating point only through the transient fallback.
+     - a row blind to the fault it covers (``offset``)
+     - ``int1_injection`` starts powered down, raises EN at 2.2 us and reads three cycles with CHOP low and three with CHOP high. The model takes ``injection_straight_v`` in half A and ``injection_crossed_v`` in half B, so half their difference reaches the word, while the OTA offset stays behind the chopper in both halves.
+     - ``int1_injection`` at 12 seeds prints both halves and their residue; ``model_offset`` at 12 seeds on the per-half figures; ``make chop-residue`` on the layout with supply tracks (README).
+   * - 18
+     - ``ota2_loop`` loaded ota2 with ideal capacitors in the phi2 network only. In phi1 the feedback factor rises from about 0.67 to 0.97 and the load falls, and the row read 89.5 deg at every corner. The model's ota2 gain curve came from the same stand-in.
+     - a row judged on the wrong circuit (``ota2_pm``)
+     - ``ota2_loop`` loads each copy of ota2 with ``int2_sc`` itself and the comparator on its outputs, held by kit tie cells in phi2 and in phi1, and the row takes the smaller margin. ``benches/ota2_levels.sp`` gives the model's gain curve in the same network held in phi2.
+     - ``ota2_loop`` at tt, slow and fast and at the crossing ``fast_cold_high``: 86.0, 86.2, 85.7 and 85.6 deg in phi1, the worse phase.
+   * - 19
+     - ``tools/wakeup.py`` judged each common mode against the mean of its own last samples, so a common mode stuck at 0.2 V read 7.83 us and passed.
+     - a broken circuit passes (``wakeup``)
+     - Both common modes are judged against the reference midpoint (REFP + REFN) / 2, which the bench records and both CMFB loops must reach, within 20 mV, and the bias within 2 % of its final value, which must lie within 35 % of the 125 mV design value across the bias resistor.
+     - ``tests/test_wakeup.py``: a common mode stuck at 0.2 V and a bias at half current fail; ``wakeup`` at tt, slow and fast.
+   * - 20
+     - ``tools/settle.py`` took the final value 2 ns before phi2 ended, so a slow doublet passed: tau 20 ns with a 0.5 % doublet of 1 us read 202 ns, while the true error at 400 ns is 0.34 %.
+     - a broken circuit passes (``int1_settling``)
+     - ``int1_step`` holds one phi2 for 2.47 us, and the 0.1 % band is judged against the end of that phase. A record without exactly one phi2 of at least 2 us fails.
+     - ``tests/test_settle.py``: the doublet reads about 1.4 us and fails the row; ``int1_step`` at tt, slow and fast.
+   * - 21
+     - Reset residues reached the model through a default of 0, the phi2 window (480 ns) and the slew load were typed in, and a1, c2 and d2 came from MIM geometry with a typed-in fringe (a1 = 0.2004 against 0.2009 on the drawn network).
+     - a model parameter not taken from the circuit
+     - Every parameter is read with no default and a missing one stops the model. a1 and the output load come from ``int1_sc_ratio`` on the extracted network, c2, d2 and Cs2 from ``int2_sc_ratio``, the phi2 window from ``clockgen_check`` and the residues from ``int1_step``, each at the corner and seed, and the decks that ``model/params.py`` ran as Python strings are plain decks in ``benches/``.
+     - ``tests/test_model_params.py``: a parameter file without a residue, an injection figure, the phi2 window or a1 stops the model; ``model_sndr`` prints the measured a1, c2, d2, phi2 window, slew load and residues.
