@@ -86,14 +86,14 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
-The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.86 to +9.39 mV. The charge-injection imbalance of the drawn network is -0.026 to +0.022 mV, against 0.030 mV at most on the schematic, since the input tracks got supply tracks on both sides. Before that change the layout gave a systematic 0.102 mV and 0.157 mV at its worst seed. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, with the extracted first integrator before the supply tracks and with the four-stage clock generator, run outside CI) shows CHSL at its real length:
+The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.86 to +9.39 mV. The charge-injection imbalance of the drawn network is -0.026 to +0.022 mV, against 0.030 mV at most on the schematic, since the input tracks got supply tracks on both sides. Before that change the layout gave a systematic 0.102 mV and 0.157 mV at its worst seed. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, run outside CI on commit c71c9f7, with the extracted first integrator after the supply tracks, the two-ramp clock generator and the first OTA before its input pair was enlarged) shows CHSL at its real length:
 
 | Seed | Raw offset of one half | Raw offset in word counts | Word | Chopped word less the ideal loop's | Error |
 |---|---|---|---|---|---|
-| sample 1 | 3,545 uV | 1,546 | 109,002 | -12 counts | -0.0043 % of Vref |
-| sample 2 | 743 uV | 324 | 109,000 | -14 counts | -0.0051 % of Vref |
+| sample 1 | 1,715 uV | 748 | 109,012 | -2 counts | -0.0005 % of Vref |
+| sample 2 | -463 uV | -202 | 109,010 | -2 counts | -0.0013 % of Vref |
 
-The ideal loop gives 109,012 without offset. The raw offsets of 0.74 and 3.5 mV fall to 12 and 14 counts (28 and 32 uV), within the 32-count bound of the row, and most of that residue is the finite-gain error that the converter shows without mismatch as well.
+The ideal loop gives 109,012 without offset, and the same run without mismatch gave 109,010 with a raw half offset of 50 uV. The raw offsets of 1.7 and -0.46 mV fall to 2 counts (5 uV), within the 32-count bound of the row. The earlier run, with the extracted first integrator before the supply tracks and the four-stage clock generator, gave 12 and 14 counts for raw offsets of 3.5 and 0.74 mV.
 
 Figures that the review needs and no row holds, from the same runs except where a row says otherwise:
 
