@@ -240,7 +240,7 @@ The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.
 SNDR against amplitude
 ----------------------
 
-``make sndr-sweep`` at tt on commit f3b8b73 (model, extracted first-integrator core, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 86.1 dB at -1 dBFS. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input.
+``make sndr-sweep`` at tt on commit 4011bb4 (model, extracted first-integrator core with the 40 um input pair, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 89.6 dB at -1 dBFS. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input. The same sweep on commit f3b8b73, with the 10 um pair, peaked at 86.1 dB at -1 dBFS and gave 81.5 dB at -6 dBFS.
 
 .. list-table::
    :header-rows: 1
@@ -249,27 +249,27 @@ SNDR against amplitude
    * - Tone (dBFS)
      - SNDR (dB)
    * - -80
-     - 7.7
+     - 12.0
    * - -60
-     - 27.6
+     - 31.9
    * - -40
-     - 47.5
+     - 51.6
    * - -20
-     - 67.4
+     - 71.5
    * - -12
-     - 75.5
+     - 79.7
    * - -6
-     - 81.5
+     - 85.5
    * - -4
-     - 83.4
+     - 87.5
    * - -3
-     - 84.5
+     - 88.6
    * - -2
-     - 85.4
+     - 89.4
    * - -1
-     - 86.1
+     - 89.5
 
-An earlier run of the sweep took 205 CPU-seconds, of which about 75 went to the parameter decks.
+The parameter decks of that run took 148 CPU-seconds (``cpu_seconds.txt`` of the run).
 
 Offset after CHSL
 -----------------
