@@ -267,7 +267,7 @@ SNDR against amplitude
    * - -2
      - 89.4
    * - -1
-     - 89.5
+     - 89.6
 
 The parameter decks of that run took 148 CPU-seconds (``cpu_seconds.txt`` of the run).
 
