@@ -10,9 +10,9 @@
 xbias en enb vbp vbpc vbnc vbn vdda vss bias
 xclk clk en rst chop vbp vbn enb p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb vdda vss clockgen
 
-xint1 inp inn refp refn v1p v1n vbp vbpc vbnc vbn
+xint1 inp inn refp refn v1p v1n vbp vbpc vbnc
 + p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb dp dpb dn dnb enb vdda vss int1
-xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc vbn
+xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc
 + p1e p1d p1db p2e p2d p2db pr prb dp dpb dn dnb enb vdda vss int2
 xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda vss comparator
 

@@ -62,8 +62,10 @@ xsno_p rtn p2db outn vdda sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.6
 xspc rbp p2d cmc vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsnc rbn p2d cmc vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cmc starts from ground after power-down
-xpd cmc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cmc starts from ground after power-down, where the refresh level on vbn is grounded too.
+* tied to vbn and not to ground, so that it leaks nothing at the operating point; its 0.4 nA to
+* ground at fast and 85 C would hold the output common mode 4 mV high
+xpd cmc enb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire estimates
 cw_tp tp vss 2f

@@ -39,9 +39,9 @@ xbforce force high vddd 0 sg13g2_buf_2
 
 xbias en enb vbp vbpc vbnc vbn vdda 0 bias
 xclk clk en rst chop vbp vbn enb p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb vdda 0 clockgen
-xint1 inp inn refp refn v1p v1n vbp vbpc vbnc vbn
+xint1 inp inn refp refn v1p v1n vbp vbpc vbnc
 + p1e p1d p1db p1s p1sb p1x p1xb p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int1
-xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc vbn
+xint2 v1p v1n refp refn v2p v2n vbp vbpc vbnc
 + p1e p1d p1db p2e p2d p2db pr prb dp dpb dn dnb enb vdda 0 int2
 xcmp v2p v2n p1e p2d force y dp dpb dn dnb enb vdda 0 comparator
 

@@ -164,10 +164,8 @@ for side, flip, a, b in ((-1, False, "p", "n"), (1, True, "n", "p")):
 echo(mos("pmos", "1u", "0.13u", -12.16, P, "rtp", "p1db", "refp"), P, {"rtp": "rtn"})
 echo(mos("nmos", "1u", "0.13u", 24.0, N, "rtn", "p1d", "refn", True), N, {"rtn": "rtp"})
 
-# cmc pull-down, its enable drop answered by ground
-echo(mos("nmos", "0.5u", "0.13u", 26.4, N, "cmc", "enb", "vss", True), N, {"enb": "vss"})
-# the two ground vias of the mirror sit closer than metal1 spacing, so one pad joins them
-box(METAL1, -26.83, rows[N]["vss"] - 0.16, -26.12, rows[N]["vss"] + 0.16)
+# cmc pull-down to vbn, its enable drop answered by ground
+echo(mos("nmos", "0.5u", "0.13u", 26.4, N, "cmc", "enb", "vbn", True), N, {"enb": "vss"})
 
 # substrate ties under the nmos row
 for x in (-24.0, -12.0, 0.0, 12.0, 24.0):
