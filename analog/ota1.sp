@@ -4,7 +4,7 @@
 * which caps a plain folded cascode near 50 dB. vbpc and vbnc are not used here.
 
 * power-down header
-* short channel, 3 mV at 50 uA
+* short channel, 13 mV at 50 uA
 xm1 vddo enb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * input pair

@@ -21,6 +21,12 @@ Low OTA gain
 Output common mode off by 46 mV
    The top current sources of ``ota1`` sat just out of saturation, so ``cmc`` balanced 46 mV below ``vbn``. The ``vbn`` diode in ``bias`` was widened from 0.8 to 1.25 um and the bottom sources of ``ota2`` from 3 to 3.8 um.
 
+First integrator common mode 27 mV under its target at slow
+   Judged against its own last samples, the wake-up bench could not see a common mode away from its target. Judged against (REFP + REFN) / 2, the first integrator ended 11 mV under it at tt, 33 mV under at slow (a failed ``wakeup`` row) and 15 mV over at fast. The SC-CMFB refreshed its capacitors between the references and ``vbn``, so the outputs settle at the reference midpoint plus the difference between ``cmc``, where ``ota1`` balances, and ``vbn``. DC decks of the bias with each OTA, outputs held at 0.6 V, gave that difference as -11.3, -27.4 and +5.9 mV for ``ota1`` and +2.0, -5.0 and +9.0 mV for ``ota2`` at tt, slow and fast. ``vbn`` comes from a 1.25/2 um diode, while the sinks of ``ota1`` are 9 um fingers 4 um long, and at that length a 3 um finger carries 22 % less current per um than a 9 um one. The sinks sit in moderate inversion, where 1 % of current moves ``cmc`` by 1 mV, and the top sources of ``ota1`` run 0.14 to 0.18 V from their supply, 6 to 9 % under their saturated current. Each integrator now refreshes its CMFB to the output of a replica of its OTA (``analog/ota1_replica.sp``, ``analog/ota2_replica.sp``) at the OTA's densities, finger widths and drain voltages, which lies within 1.5 mV of the OTA's balance at every corner, and the ``cmc`` pull-down returns to that level instead of ground, so it no longer leaks ``cmc`` at 85 C. ``wakeup`` then reads +2.2, -3.3 and +6.6 mV for the first integrator and +1.4, +0.4 and -2.5 mV for the second. The replicas draw about 23 uA.
+
+Ringing ota1 replica
+   The first replica of ``ota1`` ran its NMOS booster loop in a 2.3 MHz limit cycle at tt, because the replica's cascode drain sits on the low-impedance level node and not on a high-impedance output. The swing reached ``refn`` through the gate of the input copy, and ``int1_step`` at tt read 2463 ns. A 2/2 um MOS gate of about 30 fF on the booster output damps it, and kicks decay within 0.5 us at every corner. A 50 fF MIM capacitor in the same place stopped ``wakeup`` at slow with "timestep too small" at 18.04 us on a clock edge.
+
 Bias and clock generation
 -------------------------
 

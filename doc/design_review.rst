@@ -105,8 +105,8 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - 19
      - ``tools/wakeup.py`` judged each common mode against the mean of its own last samples, so a common mode stuck at 0.2 V read 7.83 us and passed.
      - a broken circuit passes (``wakeup``)
-     - Both common modes are judged against the reference midpoint (REFP + REFN) / 2, which the bench records and both CMFB loops must reach, within 20 mV, and the bias within 2 % of its final value, which must lie within 35 % of the 125 mV design value across the bias resistor.
-     - ``tests/test_wakeup.py``: a common mode stuck at 0.2 V and a bias at half current fail; ``wakeup`` at tt, slow and fast.
+     - Both common modes are judged against the reference midpoint (REFP + REFN) / 2, which the bench records and both CMFB loops must reach, within 20 mV, and the bias within 2 % of its final value, which must lie within 35 % of the 125 mV design value across the bias resistor. The check showed the first integrator 33 mV under its target at slow, and both CMFB loops now refresh to replicas of their OTAs' balance level (``doc/design_failures.rst``).
+     - ``tests/test_wakeup.py``: a common mode stuck at 0.2 V and a bias at half current fail; ``wakeup`` at tt, slow and fast, which prints each common mode's distance from its target.
    * - 20
      - ``tools/settle.py`` took the final value 2 ns before phi2 ended, so a slow doublet passed: tau 20 ns with a 0.5 % doublet of 1 us read 202 ns, while the true error at 400 ns is 0.34 %.
      - a broken circuit passes (``int1_settling``)

@@ -21,9 +21,11 @@ Every conversion has two halves of 512 cycles. In half A the input reaches the s
 
 | File | Block | Contents |
 |---|---|---|
-| `analog/ota1.sp` | first OTA | folded cascode with gain-boosted cascodes, PMOS input pair, 50 uA |
+| `analog/ota1.sp` | first OTA | folded cascode with gain-boosted cascodes, PMOS input pair of 40/2 um a side, 50 uA |
 | `analog/int1_sc.sp` | first integrator network | input chopper, bottom-plate sampling, DAC, reset, SC-CMFB; Cs1 = 1 pF, Ci1 = 5 pF |
+| `analog/ota1_replica.sp` | CMFB level of the first integrator | one sink finger of ota1 with the currents that feed it, at ota1's densities and drain voltages, whose sink voltage is the level to which the SC-CMFB refreshes |
 | `analog/ota2.sp` | second OTA | folded cascode, 15 uA |
+| `analog/ota2_replica.sp` | CMFB level of the second integrator | one half of ota2 with its output tied to the sink gate, the level to which the SC-CMFB of the second integrator refreshes |
 | `analog/int2_sc.sp` | second integrator network | Cs2 = 0.5 pF, Cd2 = 0.2 pF, Ci2 = 1.5 pF, reset, SC-CMFB |
 | `analog/comparator.sp` | comparator | StrongARM, SR latch that gives y, DAC select drivers with the cycle-0 force, 44 MOS |
 | `analog/bias.sp` | bias | weak-inversion beta multiplier with rppd, start-up branch, power-down switches |
