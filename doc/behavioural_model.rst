@@ -240,7 +240,7 @@ The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.
 SNDR against amplitude
 ----------------------
 
-``make sndr-sweep`` at tt on commit 4011bb4 (model, extracted first-integrator core with the 40 um input pair, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 89.6 dB at -1 dBFS. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input. The same sweep on commit f3b8b73, with the 10 um pair, peaked at 86.1 dB at -1 dBFS and gave 81.5 dB at -6 dBFS.
+``make sndr-sweep`` at tt on commit e25a8dc (model, extracted first-integrator core with the 40 um input pair, CMFB loops referred to the OTA replicas, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 89.5 dB at -1 dBFS. The same sweep on commit 4011bb4, before the replicas, gave the same figures within 0.03 dB. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input. The same sweep on commit f3b8b73, with the 10 um pair, peaked at 86.1 dB at -1 dBFS and gave 81.5 dB at -6 dBFS.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,7 @@ SNDR against amplitude
    * - -2
      - 89.4
    * - -1
-     - 89.6
+     - 89.5
 
 The parameter decks of that run took 148 CPU-seconds (``cpu_seconds.txt`` of the run).
 

@@ -116,6 +116,9 @@ def plot_wakeup(table_path, out, label, enable_us):
     axes[0].set_ylabel("voltage across R (V)")
     axes[1].plot(times, column(table, "cm1"), linewidth=0.7, label="first integrator")
     axes[1].plot(times, column(table, "cm2"), linewidth=0.7, label="second integrator")
+    target = column(table, "cmref")
+    axes[1].fill_between(times, [level - 0.02 for level in target], [level + 0.02 for level in target],
+                         color="0.85", linewidth=0, label="target +-20 mV")
     axes[1].set_ylabel("output common mode (V)")
     axes[1].set_xlabel("time after EN rises (us)")
     axes[1].legend(fontsize=8)
