@@ -183,7 +183,7 @@ The planted fault ``tests/faults/int1_ci_fifth.patch`` draws Ci1 at the size of 
 Results
 -------
 
-The figures come from the model with parameters from the extracted first-integrator core and schematic blocks, each from one ``signoff sim signoff/halfcyclechopadc.toml BENCH --corner CORNER`` run on commit 0b8fa2a, and the clean-clone CI runs of commits 595fcec and 26d0c9c gave the same figures. ``model_sndr`` on commit d42ae5d, which runs the overload conversions as well, gave the same figures at all three corners. The noise terms are estimates. The clean-clone CI runs of commits 254044a and f3b8b73, with the two-ramp clock generator and the 44-MOS comparator, gave 81.45, 81.65 and 80.87 dB at tt, slow and fast, second words at +0.25 V of 109,000, 108,996 and 109,000 (-13.3, -17.3 and -13.3 counts from the exact value), overload 0 and the same noise estimates; the table keeps the run on commit 0b8fa2a.
+The figures come from the model with parameters from the extracted first-integrator core (40/2 um input pair) and schematic blocks, each from the clean-clone CI run of commit ce50619. The noise terms are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -196,9 +196,9 @@ The figures come from the model with parameters from the extracted first-integra
      - fast
    * - SNDR, -6 dBFS tone (dB)
      - at least 78
-     - 81.42
-     - 81.64
-     - 80.79
+     - 85.50
+     - 84.65
+     - 84.93
    * - overload, second word less the lone word (counts)
      - within +-5
      - 0
@@ -206,36 +206,46 @@ The figures come from the model with parameters from the extracted first-integra
      - 0
    * - second word at +0.25 V less the exact 109,013.3 counts
      -
+     - -9.3
      - -13.3
-     - -15.3
-     - -17.3
+     - -9.3
    * - white noise after decimation, estimate (uV rms)
      -
-     - 8.4
-     - 8.5
-     - 9.3
+     - 7.36
+     - 7.85
+     - 8.14
    * - OTA1 flicker at 1 kHz, input-referred, estimate (nV/rtHz)
      -
-     - 543
-     - 526
-     - 583
-   * - a1 from the extracted netlist
+     - 265
+     - 311
+     - 282
+   * - a1 from ``int1_sc_ratio`` on the extracted network
      -
-     - 0.20039
-     - 0.20035
-     - 0.20044
+     - 0.20091
+     - 0.20082
+     - 0.20102
+   * - phi2 window from ``clockgen_check`` (ns)
+     -
+     - 457.1
+     - 450.8
+     - 460.7
+   * - first-integrator reset residue from ``int1_step`` (uV)
+     -
+     - -12.09
+     - -11.05
+     - -4.99
    * - phi2 time constant (ns)
      -
-     - 14.1
-     - 15.7
-     - 11.9
-   * - OTA1, OTA2 swing (V differential)
+     - 14.0
+     - 15.3
+     - 12.3
+   * - slew load (pF)
      -
-     - 0.85, 0.80
-     - 0.75, 0.70
-     - 0.80, 0.75
+     - 1.279
+     - 1.395
+     - 1.161
 
-The flicker residue after CHSL sets the SNDR. At tt the same parameters give 87.1 dB without the flicker term and 94.8 dB without any noise term, against 81.4 dB with every term (the run file of ``model_sndr`` at tt run again with ``ota1_flicker_v2 = 0`` and with ``noise = 0``). The 2,048 words take about 10 CPU-seconds of the model, and a whole ``model_sndr`` run with the overload conversions 69 CPU-seconds at tt on commit d42ae5d. The flicker density is about 2.7 times the 200 nV/rtHz of the error budget (``doc/error_budget.rst``). The lone +0.25 V word lies 13.3 counts under the exact value, close to the 10 counts by which ``conv_full`` on transistors lies under the ideal loop.
+With the 10/1 um input pair the same bench gave 81.45, 81.65 and 80.87 dB and 543, 526 and 583 nV/rtHz (clean-clone CI run of commit f3b8b73), and at tt those parameters gave 87.1 dB without the flicker term. c2 and d2 from ``int2_sc_ratio`` are 0.3344 and 0.1344 at every corner.
 
 SNDR against amplitude
 ----------------------
@@ -274,87 +284,100 @@ The parameter decks of that run took 148 CPU-seconds (``cpu_seconds.txt`` of the
 Offset after CHSL
 -----------------
 
-``model_offset`` at tt over the 12 seeds of the mismatch rows (the 8-core clean-clone CI run of commit f3b8b73, 13.5 bench-minutes) takes the OTA, comparator and injection offsets from the transistor decks at each seed. The raw offset of one half follows the OTA offset, and the chopped word leaves at most 5.45 uV against the specification's 50 uV. The mean of 32 words still carries about 3.5 uV rms of noise, which is most of what remains.
+``model_offset`` at tt over the 12 seeds of the mismatch rows (the clean-clone CI run of commit ce50619) takes the OTA and comparator offsets and the injection of each half from the transistor decks at each seed. The raw offset of one half follows the OTA offset, and the chopped word leaves at most 11.32 uV against the specification's 50 uV, most of it half the difference between the two injection figures. The mean of 32 words still carries about 3.5 uV rms of noise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 22 16 16 16
+   :widths: 10 14 16 14 14 16 16
 
    * - Seed
      - OTA1 (uV)
      - Comparator (uV)
-     - Injection (uV)
+     - Straight (uV)
+     - Crossed (uV)
      - Raw half (uV)
      - Chopped (uV)
    * - 1
-     - 4001.0
+     - -310.3
      - -4343.4
-     - -12.54
-     - 3972.6
-     - -2.87
+     - -5.99
+     - 8.08
+     - -296.1
+     - -8.74
    * - 2
-     - -3959.1
+     - 1871.2
      - -5663.4
-     - -4.42
-     - -3982.3
-     - 1.00
+     - -12.39
+     - -14.50
+     - 1834.4
+     - 1.58
    * - 3
-     - -3010.9
+     - -284.4
      - 8555.0
-     - -26.46
-     - -3032.9
-     - -1.15
+     - 8.39
+     - 10.36
+     - -259.4
+     - -2.29
    * - 4
-     - 1194.1
+     - -861.8
      - -1180.7
-     - -5.10
-     - 1151.8
-     - -5.45
+     - 8.23
+     - -14.45
+     - -908.1
+     - 9.46
    * - 5
-     - -3415.4
+     - -1292.8
      - 7733.6
-     - 2.19
-     - -3411.0
-     - -0.57
+     - 10.26
+     - -3.48
+     - -1284.5
+     - 7.31
    * - 6
-     - -1506.8
+     - -1535.6
      - 8055.0
-     - -2.30
-     - -1476.9
-     - -2.44
+     - 15.03
+     - 5.50
+     - -1516.7
+     - 3.58
    * - 7
-     - -1488.8
+     - -890.4
      - -6861.6
-     - -8.99
-     - -1552.0
-     - 1.00
+     - -15.07
+     - -0.99
+     - -968.9
+     - -6.16
    * - 8
-     - -1207.3
+     - -303.9
      - -2752.3
-     - 12.59
-     - -1220.9
-     - 1.00
+     - -3.00
+     - -8.48
+     - -327.9
+     - 4.16
    * - 9
-     - -592.6
+     - -460.5
      - 1909.5
-     - 22.47
-     - -546.1
-     - -1.58
+     - -17.59
+     - -40.25
+     - -454.6
+     - 11.32
    * - 10
-     - 3926.7
+     - 766.9
      - -4242.0
-     - -4.26
-     - 3839.0
-     - -1.58
+     - -3.58
+     - -20.09
+     - 683.7
+     - 7.74
    * - 11
-     - 1133.8
+     - 879.7
      - 4825.5
-     - -12.62
-     - 1040.3
-     - -4.01
+     - 17.22
+     - 30.54
+     - 820.7
+     - -10.18
    * - 12
-     - -1688.9
+     - -1137.3
      - 9388.0
-     - 2.07
-     - -1673.2
-     - 0.72
+     - 2.17
+     - 10.79
+     - -1088.7
+     - -2.87

@@ -7,15 +7,15 @@ Key figures
 -----------
 
 ==========================================  ==========================================================
-Resolution                                  20-bit two's complement word, 81.5 dB SNDR for a -6 dBFS tone at tt (model)
+Resolution                                  20-bit two's complement word, 85.5 dB SNDR for a -6 dBFS tone at tt (model)
 Word rate                                   976.6 words/s from a 1 MHz clock, first word 1,044 cycles after EN
-Residual offset                             within 5.5 uV over 12 mismatch seeds (model), untrimmed
+Residual offset                             within 11.3 uV over 12 mismatch seeds (model), untrimmed
 Full scale                                  +-0.6 V differential (+-Vref), usable DC input +-0.48 V
 Supply                                      1.08 to 1.32 V, one analog and one logic supply
 Temperature                                 -40 to 85 C
-Active power                                93 uW at 1.2 V and 27 C (analog blocks and reference)
-Power-down                                  24 nA at tt and 133 nA at fast, both at 85 C with the clock running
-Wake-up                                     4.8 us at tt and slow, 7.8 us at the fast corner
+Active power                                120 uW at 1.2 V and 27 C (analog blocks and reference)
+Power-down                                  26 nA at tt and 141 nA at fast, both at 85 C with the clock running
+Wake-up                                     8.8 us at tt and fast, 7.8 us at the slow corner
 Self-test                                   ST shortens each half to 32 cycles
 ==========================================  ==========================================================
 
@@ -70,38 +70,38 @@ Performance
 
 The source of each figure is marked M (behavioural model, with parameters from block simulations at the corner and the first integrator's core extracted), X (transistors with the extracted first integrator), S (transistor schematic with estimated wire loads) or L (routed logic). The runs are:
 
-- CI: a clean-clone ``.ci/run`` under ``taskset -c 0,1`` (``signoff run signoff/halfcyclechopadc.toml``, SIGNOFF PASS) of commit 254044a. Every figure of the table below comes from this run.
-- Plots: one ``make datasheet-plots`` run on commit f3b8b73, whose figures equal those of the CI run.
+- CI: a clean-clone ``.ci/run`` on 8 cores (``signoff run signoff/halfcyclechopadc.toml``) of commit ce50619, which ended SIGNOFF FAIL because the self-test conversion stopped at slow on a time step (``signoff/pending``). Every figure of the table below comes from this run.
+- Plots: one ``make datasheet-plots`` run on commit e25a8dc, whose circuit is that of the CI run.
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 =========================================================  ================  =======  =======  =======  ====
 Parameter                                                  Limit             tt       slow     fast     Src
 =========================================================  ================  =======  =======  =======  ====
-SNDR, -6 dBFS tone (dB)                                    at least 78       81.45    81.65    80.87    M
-residual input offset after CHSL, worst of 12 seeds (uV)   within +-50       -5.45                      M
+SNDR, -6 dBFS tone (dB)                                    at least 78       85.50    84.65    84.93    M
+residual input offset after CHSL, worst of 12 seeds (uV)   within +-50       11.32                      M
 overload, second word less the lone +0.25 V word (counts)  within +-5        0        0        0        M
-model against transistors, first integrator (mV rms)       at most 5         0.524    0.487    0.596    M, X
-first OTA DC gain in its integrating load (dB)             at least 60       76.7     73.7     75.5     X
-first OTA phase margin (deg)                               at least 55       96.5     101.8    94.8     X
-second OTA phase margin (deg)                              at least 55       89.5     89.5     89.5     S
-first integrator settling to 0.1 % (ns)                    at most 400       167      190      134      X
-wake-up (us)                                               at most 20        4.78     4.78     7.78     X
+model against transistors, first integrator (mV rms)       at most 5         0.737    0.686    0.819    M, X
+first OTA DC gain in its integrating load (dB)             at least 60       80.2     75.6     79.6     X
+first OTA phase margin (deg)                               at least 55       89.7     93.0     87.8     X
+second OTA phase margin, worse phase (deg)                 at least 55       86.0     86.2     85.7     S
+first integrator settling to 0.1 % (ns)                    at most 400       149      242      122      X
+wake-up (us)                                               at most 20        8.78     7.78     8.78     X
 bias start-up after a supply ramp (us)                     at most 20        9.17     9.71     9.04     S
-analog current powered down, 85 C (uA)                     at most 0.5       0.024    0.005    0.133    X
-active power at 1.2 V, 27 C (mW)                           at most 0.3       0.093    0.081    0.107    X
-full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0013                    X
-self-test conversions, larger error (% of Vref)            within +-3        -0.134   -0.134   -0.134   X
+analog current powered down, 85 C (uA)                     at most 0.5       0.026    0.005    0.141    X
+active power at 1.2 V, 27 C (mW)                           at most 0.3       0.120    0.105    0.138    X
+full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0005                    X
+self-test conversions, larger error (% of Vref)            within +-3        -0.134   stopped  -0.134   X
 smallest non-overlap gap, complements included (ns)        at least 5        18.56    19.04    18.26    S
 same, slow at 0.72 V and fast at 0.88 V (ns)               at least 5                 14.16    11.33    S
-first OTA input offset, worst of 12 seeds (mV)             at most 15        4.00                       X
+first OTA input offset, worst of 12 seeds (mV)             at most 15        1.87                       X
 comparator offset, worst of 12 seeds (mV)                  at most 30        9.39                       S
-charge-injection imbalance, worst of 12 seeds (mV)         at most 0.15      0.026                      X
+charge-injection imbalance, worse half, 12 seeds (mV)      at most 0.15      0.040                      X
 sequencer routing violations                               0                 0                          L
 sequencer worst slack, slow and fast Liberty, 5 % derate   at least 0 ns     0.123                      L
 =========================================================  ================  =======  =======  =======  ====
 
-The stretch rows are 82 dB of SNDR, missed at every corner on the model, and a 10 us wake-up, met at every corner on transistors. The model's SNDR is set by the first OTA's flicker noise that is left after chopping, which the model takes from a ``.noise`` fit (an estimate): at tt the same parameters give 87.1 dB without the flicker term. The offset rows of the first OTA, the comparator and the injection feed the model's offset row at the same seeds.
+The stretch rows are 82 dB of SNDR and a 10 us wake-up, both met at every corner. The first OTA's input pair is 40/2 um a side and its sinks 18/4 um, which halves the flicker noise left after chopping to 265 to 311 nV/rtHz at 1 kHz (a ``.noise`` fit, an estimate). The self-test conversion at slow stops on a time step in ngspice 43 ns after a falling clock edge since the CMFB replicas were added, and stands in ``signoff/pending``. The offset rows of the first OTA, the comparator and the injection feed the model's offset row at the same seeds.
 
 Curves
 ------
@@ -112,18 +112,18 @@ Curves
 
 .. figure:: plot_sndr_sweep.png
 
-   SNDR against tone amplitude, model at tt (``make sndr-sweep``). The peak of the sweep is 86.1 dB at -1 dBFS.
+   SNDR against tone amplitude, model at tt (``make sndr-sweep``). The peak of the sweep is 89.5 dB at -1 dBFS.
 
 .. figure:: plot_offset.png
 
-   Residual input offset after CHSL at 12 mismatch seeds, model at tt with the transistor offsets of each seed (``model_offset``). The dashed lines are the +-50 uV limit. The raw offset of one half spreads from -4.0 to +4.0 mV at the same seeds.
+   Residual input offset after CHSL at 12 mismatch seeds, model at tt with the transistor offsets of each seed (``model_offset``). The dashed lines are the +-50 uV limit. The raw offset of one half spreads from -1.5 to +1.8 mV at the same seeds.
 
 .. figure:: plot_wakeup.png
 
-   Wake-up at tt on transistors with the extracted first integrator (``wakeup``): the voltage across the bias resistor and both integrators' output common modes after EN rises, 4.78 us to within the row's bands.
+   Wake-up at tt on transistors with the extracted first integrator (``wakeup``): the voltage across the bias resistor and both integrators' output common modes after EN rises, 8.78 us to within the row's bands. The grey band is the +-20 mV target around (REFP + REFN) / 2.
 
 .. figure:: int1_layout.png
 
    The first integrator's core as drawn: the switched-capacitor network ``int1_sc`` above the first OTA ``ota1``.
 
-The curves are drawn by ``tools/datasheet_plots.py`` from the folders of one ``make datasheet-plots`` run on commit f3b8b73, which ran ``model_sndr`` and ``wakeup`` at tt, ``model_offset`` at 12 seeds and ``make sndr-sweep``, with the same figures as the table.
+The curves are drawn by ``tools/datasheet_plots.py`` from the folders of one ``make datasheet-plots`` run on commit e25a8dc, which ran ``model_sndr`` and ``wakeup`` at tt, ``model_offset`` at 12 seeds and ``make sndr-sweep``, with the same figures as the table.

@@ -141,6 +141,9 @@ No operating point for ``int1_step`` at two corner crossings
 Converter runs that stop with single-ramp clock edges or long steps
    A 45-cycle window of ``conv_selftest`` (``make window``) stops with "timestep too small, cause unrecorded" on the first corner of a falling clock edge after a run of largest steps: on the netlists of commit 96ec1e6 at tt (extracted first integrator), the single-ramp variant at 100 ns stops at 40.5015 us, 1.5 ns into a rising edge, and the segmented variant at 50 ns at 34.000 us, on a falling corner; earlier netlists stopped the single-ramp variants at 50 and 100 ns at 43.000 and 31.000 us, and an earlier recorded run stopped the segmented 100 ns variant at 38.000 us and the single-ramp 20 ns variant 1.3 to 2.2 ns into an edge. Single ramps also stopped ``conv_full`` at tt, ``conv_selftest`` at fast and ``wakeup`` at slow. At the 31.000 us stop every attempt from the first step after the corner down to the smallest step runs to the 101st iteration, the Newton iterates after the corner are not a number (ngspice names no node for a NaN, hence "cause unrecorded"), and the last accepted point is finite everywhere. Halting the run on the corner and then holding the clock, changing the 1 kohm pin resistor to 10 ohm, 100 ohm or 1.1 kohm, or the 2 fF at ``request1`` to 2.2 fF, lets it pass, while 11 fF in place of 10 fF on DRDY does not, so the NaN comes from the clock gate at the pin; a 50 ohm pin resistor from the start moves the stop to 36.000 us in another variant. A 2 ns d_cosim delay, a 1 ps sequencer precision, up to 200 fF on CLK, itl4 (which ngspice raises to 100 anyway), KLU, a 50 ohm pin resistor and a 10 fF wire estimate at CLK did not remove the stops (``doc/transient_window.rst``). The device in the gate that first produces the NaN is not found, so every bench keeps the ten-segment edges and a 20 ns largest step.
 
+Self-test conversion stopped at slow after the CMFB replicas
+   With both CMFB loops refreshed from the OTA replicas, ``conv_selftest`` at slow stops with "timestep too small, cause unrecorded" 43 ns after a falling clock edge, at 14.0427 us in the clean-clone CI run of commit ce50619, while tt and fast convert as before (-0.134 % of Vref). Three changes to the replicas, each in a copy of the project through ``signoff sim`` at slow, moved the stop without removing it: the ota1 replica's level capacitor at 24 um in place of 25.8 um (7.0437 us), its booster gate load at 2.4 um in place of 2 um (13.0434 us), and 10 kohm of rppd between each replica and its refresh switches (22.0433 us). The stop is the clock-edge stop of the 45-cycle window (``doc/transient_window.rst``), whose first NaN device is not found, and the row stands in ``signoff/pending``.
+
 Cheaper clock delay chains that overlapped the phases
    Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS with gaps of 7.6, 10.3 and 6.2 ns at tt, slow and fast, but p1d and p2d both rose to about 0.75 V at wake-up at slow, because the phase drivers are powered while the delay nodes still charge. A version with one MIM a chain gave a 3.8 ns gap at fast. Both were withdrawn, and the conversion cost stays at 3.36 CPU-seconds per cycle.
 

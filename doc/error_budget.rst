@@ -23,23 +23,23 @@ Noise and error terms
      - 141 uV
      - 5.1 uV
    * - OTA1 thermal
-     - ``.noise`` estimate, ``ota1_noise`` bench: output noise of ota1 in its phi2 network from 10 Hz to 1 GHz, times the feedback factor Ci1 / (Ci1 + Cs1), which is the charge that Cs1 keeps when its bottom plate opens
-     - 213 uV (tt), 231 uV (slow), 233 uV (fast)
-     - 7.7 uV (tt), 8.3 uV (slow), 8.4 uV (fast)
+     - ``.noise`` estimate, ``ota1_noise`` bench: output noise of the extracted ota1 with the 40 um input pair in its phi2 network from 10 Hz to 1 GHz, times the feedback factor Ci1 / (Ci1 + Cs1), which is the charge that Cs1 keeps when its bottom plate opens (``signoff sim`` runs at each corner)
+     - 183 uV (tt), 204 uV (slow), 200 uV (fast), as ``model_sndr`` extracts it
+     - 6.2 uV (tt), 7.2 uV (slow), 7.1 uV (fast)
    * - OTA1 flicker after CHSL
-     - residue of 1/f noise near 1 kHz at 200 nV/rtHz, from the plan. The ``.noise`` fit of the model's parameters gives 526 to 583 nV/rtHz over the corners, and the model then reaches 80.8 to 81.6 dB with every term (model, ``model_sndr`` in the clean-clone CI run of commit 595fcec, ``doc/behavioural_model.rst``)
+     - residue of 1/f noise near 1 kHz at 200 nV/rtHz, from the plan. The ``.noise`` fit of the model's parameters gives 265 to 311 nV/rtHz over the corners with the 40/2 um input pair and 18/4 um sinks (526 to 583 nV/rtHz with the 10/1 um pair), and the model then reaches 84.65 to 85.50 dB with every term (model, ``model_sndr`` in the clean-clone CI run of commit ce50619, ``doc/behavioural_model.rst``)
      - 
      - 6 uV
    * - Reset residue
-     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2, with the first integrator's core extracted from its layout (the two-core clean-clone CI run of commit 254044a): 1.4 uV at tt, 3.4 uV at slow and 6.4 uV at fast, and 79.4 uV at the crossing ``fast_hot_low`` (``make crossings`` on the same commit), where the outputs are still settling when it is read (``doc/corner_crossings.rst``). A state r left on the first integrator at the start of a half moves that half's result as an input of 2 r / (a1 (M - 1)), 0.13 uV for 6.4 uV and 1.6 uV for 79.4 uV
-     - 6.4 uV at most at the CI corners
+     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2, with the first integrator's core extracted from its layout (the clean-clone CI run of commit ce50619): -12.1 uV at tt, -11.1 uV at slow and -5.0 uV at fast on the first integrator, under 1.3 uV on the second, and the model takes these values at each reset. A state r left on the first integrator at the start of a half moves that half's result as an input of 2 r / (a1 (M - 1)), 0.24 uV for 12.1 uV. The crossing ``fast_hot_low`` gave 79.4 uV (1.6 uV at the input) on commit 254044a (``doc/corner_crossings.rst``)
+     - 12.1 uV at most at the CI corners
      - 2 uV budgeted
    * - Total
      - root sum of squares, with the slow-corner OTA noise
      - 
-     - 13.6 uV rms, 83.9 dB
+     - 12.9 uV rms, 84.3 dB
 
-The noise figures come from the schematic. The ``.noise`` analysis is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. The OTA term is 2.4 uV over the 6 uV that the plan allowed, and the total still leaves 5.9 dB of margin on the 78 dB row.
+The OTA noise figures come from the extracted first OTA and the other terms from the schematic. The ``.noise`` analysis is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. The OTA term is 1.2 uV over the 6 uV that the plan allowed, and the total leaves 6.3 dB of margin on the 78 dB row.
 
 Finite gain, settling and swing
 -------------------------------

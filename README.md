@@ -51,25 +51,25 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` under `taskset -c 0,1` (`signoff run signoff/halfcyclechopadc.toml`, which ended SIGNOFF PASS) on commit 254044a, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, which also runs the overload conversions, `model_offset` at 12 seeds and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` on 8 cores (`signoff run signoff/halfcyclechopadc.toml`) on commit ce50619, which ended SIGNOFF FAIL on one item, the self-test conversion at slow, which stopped (`signoff/pending`), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, which also runs the overload conversions, `model_offset` at 12 seeds and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| first OTA DC gain in its integrating load (X) | at least 60 dB | 76.7 | 73.7 | 75.5 | `ota1_loop` |
-| first OTA phase margin, phi2 network (X) | at least 55 deg | 96.5 | 101.8 | 94.8 | `ota1_loop` |
-| second OTA phase margin | at least 55 deg | 89.5 | 89.5 | 89.5 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step (X) | at most 400 ns | 167 | 190 | 134 | `int1_step` |
-| wake-up, bias within 2 % and both common modes within 20 mV (X) | at most 20 us | 4.78 | 4.78 | 7.78 | `wakeup` |
+| first OTA DC gain in its integrating load (X) | at least 60 dB | 80.2 | 75.6 | 79.6 | `ota1_loop` |
+| first OTA phase margin, phi2 network (X) | at least 55 deg | 89.7 | 93.0 | 87.8 | `ota1_loop` |
+| second OTA phase margin, worse of phi2 and phi1 in `int2_sc` | at least 55 deg | 86.0 | 86.2 | 85.7 | `ota2_loop` |
+| first integrator settling to 0.1 % of a 240 mV step, judged against the end of a 2.47 us phi2 (X) | at most 400 ns | 149 | 242 | 122 | `int1_step` |
+| wake-up, bias within 2 % and inside 125 mV +-35 %, both common modes within 20 mV of (REFP + REFN) / 2 (X) | at most 20 us | 8.78 | 7.78 | 8.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
-| analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.024 | 0.005 | 0.133 | `powerdown` |
-| active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.093 | 0.081 | 0.107 | `active` |
-| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0013 | | | `conv_full` |
-| self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
+| analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.026 | 0.005 | 0.141 | `powerdown` |
+| active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.120 | 0.105 | 0.138 | `active` |
+| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0005 | | | `conv_full` |
+| self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | stopped | -0.134 | `conv_selftest` |
 | self-test conversions of +0.48 V and -0.48 V, larger error (X) | within +-3 % of Vref | -0.97 | | | `conv_edge` |
 | first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.9 | 240.8 | 240.2 | `int1_step` |
-| first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 4.00 | | | `ota1_offset` |
+| first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 1.87 | | | `ota1_offset` |
 | comparator input offset, worst of 12 seeds | at most 30 mV | 9.39 | | | `comparator_offset` |
-| charge-injection imbalance of the first integrator, worst of 12 seeds (X) | at most 0.15 mV | 0.026 | | | `int1_injection` |
+| charge-injection imbalance of the first integrator, worse half, worst of 12 seeds (X) | at most 0.15 mV | 0.040 | | | `int1_injection` |
 | smallest non-overlap gap, complements included | at least 5 ns | 18.56 | 19.04 | 18.26 | `clockgen_check` |
 | smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 23.37 | `clockgen_check` |
 | smallest non-overlap gap, slow at 0.72 V, fast at 0.88 V | at least 5 ns | | 14.16 | 11.33 | `clockgen_check` |
@@ -77,18 +77,18 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | clock outputs at a wrong level with EN low | 0 | 0 | 0 | 0 | `clockgen_check` |
 | wrong comparator decisions, both DAC selects on | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `comparator_check` |
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
-| sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.23 | 0.04, 0.03 | 0.09, 1.09 | `powerdown` |
+| sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.24 | 0.04, 0.03 | 0.09, 1.13 | `powerdown` |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
 | sequencer after the OpenROAD flow, routing violations | 0 | 0 | | | `logic_flow` |
 | sequencer worst setup and hold slack over the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.123 | | | `logic_flow` |
-| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 81.45 | 81.65 | 80.87 | `model_sndr` |
-| residual input offset after CHSL, worst of 12 seeds (M) | within +-50 uV | -5.45 | | | `model_offset` |
+| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 85.50 | 84.65 | 84.93 | `model_sndr` |
+| residual input offset after CHSL, worst of 12 seeds, per-half injection (M) | within +-50 uV | 11.32 | | | `model_offset` |
 | word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_sndr` |
-| model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.524 | 0.487 | 0.596 | `int1_agree` |
+| model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.737 | 0.686 | 0.819 | `int1_agree` |
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
-The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -3.96 to +4.00 mV and the comparator offsets from -6.86 to +9.39 mV. The charge-injection imbalance of the drawn network is -0.026 to +0.022 mV, against 0.030 mV at most on the schematic, since the input tracks got supply tracks on both sides. Before that change the layout gave a systematic 0.102 mV and 0.157 mV at its worst seed. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, run outside CI on commit c71c9f7, with the extracted first integrator after the supply tracks, the two-ramp clock generator and the first OTA before its input pair was enlarged) shows CHSL at its real length:
+The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -1.54 to +1.87 mV with the 40 um input pair (-3.96 to +4.00 mV with the 10 um pair) and the comparator offsets from -6.86 to +9.39 mV. `int1_injection` reads three cycles with CHOP low and three with CHOP high: the straight switches leave -17.6 to +17.2 uV and the crossed ones -40.2 to +30.5 uV on the drawn network, and half their difference, -7.0 to +11.3 uV, is what CHSL cannot cancel. The model takes both figures at each seed, and `model_offset` gives -10.2 to +11.3 uV after CHSL, against -5.45 to +1.0 uV when the model took one figure for both halves. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, run outside CI on commit c71c9f7, with the extracted first integrator after the supply tracks, the two-ramp clock generator and the first OTA before its input pair was enlarged) shows CHSL at its real length:
 
 | Seed | Raw offset of one half | Raw offset in word counts | Word | Chopped word less the ideal loop's | Error |
 |---|---|---|---|---|---|
@@ -101,14 +101,16 @@ Figures that the review needs and no row holds, from the same runs except where 
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| phi1 hold-loop phase margin, int2_sc sampling (deg) (X) | 92.0 | 96.3 | 88.7 | `ota1_loop` |
-| common-mode loop phase margin (deg) (X) | 99.4 | 101.5 | 96.6 | `ota1_loop` |
-| first OTA gain at +-0.45 V differential output (dB) (X) | 75.4 | 72.3 | 54.9 | `ota1_loop` |
+| phi1 hold-loop phase margin, int2_sc sampling (deg) (X) | 83.4 | 83.6 | 81.1 | `ota1_loop` |
+| common-mode loop phase margin (deg) (X) | 90.5 | 90.2 | 89.1 | `ota1_loop` |
+| first OTA gain at +-0.45 V differential output (dB) (X) | 78.9 | 74.3 | 59.3 | `ota1_loop` |
 | second OTA DC gain (dB) | 46.4 | 46.4 | 45.3 | `ota2_loop` |
-| first OTA noise after decimation, a .noise estimate (uV rms), schematic, from an earlier `signoff sim` run | 7.7 | 8.3 | 8.4 | `ota1_noise` |
-| reset residue at the start of phi2 (uV) (X) | 1.4 | 3.4 | 6.4 | `int1_step` |
+| first OTA noise after decimation, a .noise estimate (uV rms), extracted first OTA with the 40 um pair, `signoff sim` runs outside CI | 6.24 | 7.18 | 7.09 | `ota1_noise` |
+| reset residue of the first and second integrator at the start of phi2, signed (uV) (X) | -12.1, 0.27 | -11.1, 0.01 | -5.0, 1.24 | `int1_step` |
+| second OTA phase margin in phi2, integrating (deg) | 92.5 | 94.6 | 91.8 | `ota2_loop` |
+| integrator common modes less (REFP + REFN) / 2 at the end of wake-up, first and second (mV) (X) | 2.1, 1.4 | -3.3, 0.4 | 6.6, -2.5 | `wakeup` |
 
-The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). Its three corners took 33 minutes of bench time in the two-core clean-clone run of commit 254044a. The logic testbench (`logic_sim`) runs the sequencer around the behavioural model in Verilator, with the model's typical parameters from `tests/cases/model_params_tt.txt` (written by `make logic-params`) and no noise, and holds each half and word to one quantization step of the result equation. The reset test stays in Icarus.
+The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). Its three corners took 33 minutes of bench time in the two-core clean-clone run of commit 254044a, and each now extracts the model's parameters from ten decks (about 140 CPU-seconds at tt). The logic testbench (`logic_sim`) runs the sequencer around the behavioural model in Verilator, with the model's typical parameters from `tests/cases/model_params_tt.txt` (written by `make logic-params`) and no noise, and holds each half and word to one quantization step of the result equation. The reset test stays in Icarus.
 
 The phase margins in `ota1_loop` lie above 90 degrees because the on-resistance of the bottom-plate switches in series with Cs1 adds a zero to the feedback network. The self-test errors are those of the ideal loop at 32 cycles, whose words are 412, -248, 782 and -782 against 412, -248, 784 and -784 on transistors. The crossings of the corners are in `doc/corner_crossings.rst`.
 
@@ -161,5 +163,6 @@ Clean-clone runs of `.ci/run` with an empty HOME:
 | ac10794 | 2 (`taskset -c 0,1`) | 6,140 s | not recorded | SIGNOFF PASS on all three configurations |
 | 254044a | 2 (`taskset -c 0,1`) | 5,957 s | 195 minutes (11,629 s user, 90 s system) | SIGNOFF PASS on all three configurations |
 | f3b8b73 | 8 | 4,243 s | 199 minutes (11,852 s user, 101 s system) | SIGNOFF PASS on all three configurations |
+| ce50619 | 8 | 4,711 s | not printed, because `make test` stopped at the failed item | SIGNOFF FAIL on `halfcyclechopadc` (`convert_selftest` at slow stopped on a time step), SIGNOFF PASS on `ota1` and `int1_sc` |
 
-Of the 193 bench-minutes of the 8-core run (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+Of the 193 bench-minutes of the 8-core run of commit f3b8b73 (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. Since the model reads every parameter from a bench, each extraction also runs `int1_step`, `clockgen_check` and both halves of `int1_injection`, which adds about 85 CPU-seconds to each of the 18 model runs of CI. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
