@@ -23,7 +23,7 @@ Noise and error terms
      - 141 uV
      - 5.1 uV
    * - OTA1 thermal
-     - ``.noise`` estimate, ``ota1_noise`` bench: output noise of the extracted ota1 with the 40 um input pair in its phi2 network from 10 Hz to 1 GHz, times the feedback factor Ci1 / (Ci1 + Cs1), which is the charge that Cs1 keeps when its bottom plate opens (``signoff sim`` runs at each corner)
+     - ``.noise`` estimate, ``ota1_noise`` bench: output noise of the extracted ota1 with the 40 um input pair in its phi2 network from 10 Hz to 1 GHz, times the feedback factor Ci1 / (Ci1 + Cs1), which is the charge that Cs1 keeps when its bottom plate opens (``signoff sim`` runs of ``ota1_noise`` at each corner on commit 8d5dbdd, extracted first OTA)
      - 183 uV (tt), 204 uV (slow), 200 uV (fast), as ``model_sndr`` extracts it
      - 6.2 uV (tt), 7.2 uV (slow), 7.1 uV (fast)
    * - OTA1 flicker after CHSL

@@ -261,6 +261,9 @@ def extract(out_path):
 
     # settling window and reset residues
     values["phase2_s"] = 1e-9 * run.bench("clockgen_check", ["phase2_ns"])["phase2_ns"]
+    # clockgen_check gives -1 when an edge of the window was not found
+    if values["phase2_s"] <= 0:
+        raise ParameterError(f"clockgen_check found no phi2 window ({values['phase2_s']} s)")
     run.bench("int1_step", [])
     residues = post_figures(run.folder, "settle.py", "step.txt", ["int1_reset_residue_uv", "int2_reset_residue_uv"])
     values["int1_reset_residue_v"] = 1e-6 * residues["int1_reset_residue_uv"]

@@ -105,7 +105,7 @@ Figures that the review needs and no row holds, from the same runs except where 
 | common-mode loop phase margin (deg) (X) | 90.5 | 90.2 | 89.1 | `ota1_loop` |
 | first OTA gain at +-0.45 V differential output (dB) (X) | 78.9 | 74.3 | 59.3 | `ota1_loop` |
 | second OTA DC gain (dB) | 46.4 | 46.4 | 45.3 | `ota2_loop` |
-| first OTA noise after decimation, a .noise estimate (uV rms), extracted first OTA with the 40 um pair, `signoff sim` runs outside CI | 6.24 | 7.18 | 7.09 | `ota1_noise` |
+| first OTA noise after decimation, a .noise estimate (uV rms), extracted first OTA with the 40 um pair, `signoff sim` runs of `ota1_noise` on commit 8d5dbdd outside CI | 6.24 | 7.18 | 7.09 | `ota1_noise` |
 | reset residue of the first and second integrator at the start of phi2, signed (uV) (X) | -12.1, 0.27 | -11.1, 0.01 | -5.0, 1.24 | `int1_step` |
 | second OTA phase margin in phi2, integrating (deg) | 92.5 | 94.6 | 91.8 | `ota2_loop` |
 | integrator common modes less (REFP + REFN) / 2 at the end of wake-up, first and second (mV) (X) | 2.1, 1.4 | -3.3, 0.4 | 6.6, -2.5 | `wakeup` |
