@@ -86,6 +86,9 @@ destroy all
 * the servo inductors open the bench loop in ac, so vout / vin at 10 hz is the incremental
 * gain there, and keepopinfo keeps the operating point of each ac
 option keepopinfo
+* the direct newton iteration never finds these operating points and every one ends in gmin
+* stepping, so noopiter skips the failing iterations
+option noopiter
 alter @i.xa.iinjp[acmag]=0
 alter @i.xa.iinjn[acmag]=0
 alter @v.xa.vinjp[acmag]=0.5

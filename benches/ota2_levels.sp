@@ -60,6 +60,9 @@ set num_threads=1
 * the gain is read at 1 khz, far under the 27 khz pole of ota2, because at 10 hz the
 * leakage of the off switches into the high-impedance nodes still adds gain at 85 c
 option keepopinfo
+* the direct newton iteration never finds these operating points and every one ends in gmin
+* stepping, so noopiter skips the failing iterations
+option noopiter
 alter @vinjp[acmag]=0.5
 alter @vinjn[acmag]=0.5
 alter @vinjn[acphase]=180

@@ -215,13 +215,19 @@ def wire_estimate(name):
     raise ParameterError(f"no wire estimate {name} in analog/int1.sp")
 
 
-def post_figures(folder, script, record, names):
-    """Figures that a tools/ script prints from a record of a deck run in folder."""
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", script), record],
-                            cwd=folder, env={**os.environ, "SIGNOFF_DIR": folder}, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ParameterError(f"{script} failed on {record}: {result.stderr.strip()}")
-    return figures(result.stdout, names, script)
+def phase2_window(output):
+    """The phi2 window in seconds from a clockgen_phase2 log."""
+    window = figures(output, ["phase2_ns"], "clockgen_phase2")["phase2_ns"]
+    # the deck gives -1 when an edge of the window was not found
+    if window <= 0:
+        raise ParameterError(f"clockgen_phase2 found no phi2 window ({window} ns)")
+    return 1e-9 * window
+
+
+def reset_residues(output):
+    """Reset residues of both integrators in volts from an int1_residue log."""
+    found = figures(output, ["int1_reset_residue_uv", "int2_reset_residue_uv"], "int1_residue")
+    return {name[:-2] + "v": 1e-6 * value for name, value in found.items()}
 
 
 class Extraction:
@@ -260,14 +266,8 @@ def extract(out_path):
     values["cs2_f"] = 1e-12 * (second["cs_p_pf"] + second["cs_n_pf"]) / 2
 
     # settling window and reset residues
-    values["phase2_s"] = 1e-9 * run.bench("clockgen_check", ["phase2_ns"])["phase2_ns"]
-    # clockgen_check gives -1 when an edge of the window was not found
-    if values["phase2_s"] <= 0:
-        raise ParameterError(f"clockgen_check found no phi2 window ({values['phase2_s']} s)")
-    run.bench("int1_step", [])
-    residues = post_figures(run.folder, "settle.py", "step.txt", ["int1_reset_residue_uv", "int2_reset_residue_uv"])
-    values["int1_reset_residue_v"] = 1e-6 * residues["int1_reset_residue_uv"]
-    values["int2_reset_residue_v"] = 1e-6 * residues["int2_reset_residue_uv"]
+    values["phase2_s"] = phase2_window(run.output("clockgen_phase2"))
+    values.update(reset_residues(run.output("int1_residue")))
 
     # ota gain tables, phi2 crossover and noise of ota1
     output = run.output("ota1_model")

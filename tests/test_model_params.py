@@ -158,9 +158,39 @@ def test_wire_estimate_reads_the_assembly():
         params.wire_estimate("cw_nowhere")
 
 
-def test_post_figures_missing_record_fails(tmp_path):
+PHASE2_LOG = "phase2_ns_12.5 = 457.06\nphase2_ns_14.5 = 458.48\nphase2_ns = 4.5706000000e+02\n"
+RESIDUE_LOG = "value1 = -1.2e-05\nint1_reset_residue_uv = -11.8\nint2_reset_residue_uv = 0.279\n"
+
+
+def test_phase2_window_reads_nanoseconds():
+    assert params.phase2_window(PHASE2_LOG) == pytest.approx(457.06e-9)
+
+
+@pytest.mark.parametrize("log", ["phase2_ns = -1\n", "phase2_ns_12.5 = 457.06\n", "phase2_ns = 4.57x02\n", ""])
+def test_phase2_window_lost_or_missing_fails(log):
     with pytest.raises(ParameterError):
-        params.post_figures(str(tmp_path), "settle.py", "step.txt", ["int1_reset_residue_uv"])
+        params.phase2_window(log)
+
+
+def test_reset_residues_known_answer():
+    values = params.reset_residues(RESIDUE_LOG)
+    assert values == {"int1_reset_residue_v": pytest.approx(-11.8e-6), "int2_reset_residue_v": pytest.approx(0.279e-6)}
+
+
+@pytest.mark.parametrize("name", ["int1_reset_residue_uv", "int2_reset_residue_uv"])
+def test_reset_residues_missing_figure_fails(name):
+    log = "".join(line + "\n" for line in RESIDUE_LOG.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(ParameterError):
+        params.reset_residues(log)
+
+
+@pytest.mark.parametrize("deck, names", [("clockgen_phase2", ["phase2_ns"]),
+                                         ("int1_residue", ["int1_reset_residue_uv", "int2_reset_residue_uv"])])
+def test_parameter_decks_print_what_is_read(deck, names):
+    body = params.bench_body(deck)
+    assert "set num_threads=1" in body
+    for name in names:
+        assert f'echo "{name} = $&{name}"' in body
 
 
 # the model itself, on the logic testbench's parameters
