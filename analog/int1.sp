@@ -8,7 +8,7 @@ xsc inp inn refp refn outp outn ota_inp ota_inn cmc level
 * cmfb refresh level
 * the refresh bottom plates take the cmc at which ota1 balances, because the cmfb adds any
 * difference to the output common mode and vbn misses that cmc by up to 27 mV
-xlevel vbp refn enb level vdda vss ota1_replica
+xlevel vbp enb level vdda vss ota1_replica
 
 * wire estimates between ota and network
 cw_ota_inp ota_inp vss 10f

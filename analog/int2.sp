@@ -6,7 +6,7 @@ xsc inp inn refp refn outp outn ota_inp ota_inn cmc level
 + p1e p1d p1db p2e p2d p2db pr prb dp dpb dn dnb enb vdda vss int2_sc
 
 * cmfb refresh level, the cmc at which ota2 balances
-xlevel vbp vbpc vbnc refn enb level vdda vss ota2_replica
+xlevel vbp vbnc enb level vdda vss ota2_replica
 
 * wire estimates between ota and network
 cw_ota_inp ota_inp vss 10f
