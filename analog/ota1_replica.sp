@@ -24,6 +24,8 @@ xm6 level gate sinkdrain vss sg13_lv_nmos w=30u l=0.13u ng=3 as=10.2p ad=10.2p p
 * one finger of xm5
 xm5 sinkdrain level vss vss sg13_lv_nmos w=9u l=4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
+* no capacitor on level, because 1 pF of mim here stopped the wake-up transient at slow on a
+* time step. The refresh edges then kick level, which moves cm1 up by 2.4 mV at tt.
 cw_1 vddo vss 2f
 cw_2 gate vss 2f
 cw_3 sinkdrain vss 2f

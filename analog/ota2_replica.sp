@@ -19,6 +19,7 @@ xm2 level vbp vddo vdda sg13_lv_pmos w=17u l=2u ng=2 as=5.78p ad=5.78p ps=34.68u
 xm6 level vbnc sinkdrain vss sg13_lv_nmos w=2.1u l=0.5u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 xm5 sinkdrain level vss vss sg13_lv_nmos w=3.8u l=2u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u
 
+* no capacitor on level, as in ota1_replica
 cw_1 vddo vss 2f
 cw_2 sinkdrain vss 2f
 .ends
