@@ -40,7 +40,7 @@ where u is the input as sampled, vos1 the OTA offset, vinj the charge-injection 
 
     v2' + (1 + c2 + d2) e2(v2') = v2 + e2(v2) + c2 (v1 + n2) - d2 y Vref
 
-and y = 1 when v2 > vosc, the comparator offset. a1 = Cs1 / Ci1 is measured on the extracted ``int1_sc`` by ``int1_sc_ratio``, and c2 = Cs2 / Ci2 and d2 = Cd2 / Ci2 on ``int2_sc`` by ``int2_sc_ratio``, each from the pin currents with the switches held in phi2 at the corner. At each reset the integrators take the residue that ``int1_step`` measures, not 0.
+and y = 1 when v2 > vosc, the comparator offset. a1 = Cs1 / Ci1 is measured on the extracted ``int1_sc`` by ``int1_sc_ratio``, and c2 = Cs2 / Ci2 and d2 = Cd2 / Ci2 on ``int2_sc`` by ``int2_sc_ratio``, each from the pin currents with the switches held in phi2 at the corner. At each reset the integrators take the residue that ``int1_residue`` measures, not 0.
 
 Parameters
 ----------
@@ -83,10 +83,10 @@ Parameters
      - ``int1_injection`` at the seed, three cycles with CHOP low and three with CHOP high
      - input offset of half A and of half B
    * - ``phase2_s``
-     - ``clockgen_check``, from the last phase-2 switch turning on to the first turning off, the shorter of two cycles
+     - ``clockgen_phase2``, the circuit of ``clockgen_check`` cut to the phi2 window, from the last phase-2 switch turning on to the first turning off, the shorter of a cycle with CHOP low and one with CHOP high
      - settling time
    * - ``int1_reset_residue_v``, ``int2_reset_residue_v``
-     - ``int1_step``, each integrator's differential output just before phi2 after a reset, mean over the record (``tools/settle.py``)
+     - ``int1_residue``, the circuit of ``int1_step`` without its held phi2, each integrator's differential output 2 ns before phi2 opens after a reset, mean of the cycles at 9 and 10 us
      - output after a reset
    * - ``seed``
      - ``SIGNOFF_SEED``, or 1 when it is not set
@@ -97,7 +97,7 @@ The noise fit leaves out the 1 / f^2 part, because it is the leakage current of 
 Parameter decks
 ---------------
 
-``model/params.py`` runs ten plain decks from ``benches/``, each with the corner's header and netlist placed under its title line as signoff places them, in ``$SIGNOFF_DIR/params/``, and writes the CPU time of each to ``cpu_seconds.txt`` there. Six of them are CI benches as they stand (``int1_sc_ratio``, ``clockgen_check``, ``int1_step``, ``ota1_offset``, ``comparator_offset``, ``int1_injection``), and the residues of ``int1_step`` are read by ``tools/settle.py`` as in CI. The level sweeps keep the operating point that each ``ac`` analysis solves (``option keepopinfo``), so every level costs one operating point. ``ota1_model`` reads the gain at 10 Hz. ``ota2_levels`` reads it at 1 kHz, far under the 27 kHz pole of ota2, because at 85 C the leakage of the off switches of ``int2_sc`` into its high-impedance nodes still raised the 10 Hz gain at 0.45 V by 28 %.
+``model/params.py`` runs ten plain decks from ``benches/``, each with the corner's header and netlist placed under its title line as signoff places them, in ``$SIGNOFF_DIR/params/``, and writes the CPU time of each to ``cpu_seconds.txt`` there. Four of them are CI benches as they stand (``int1_sc_ratio``, ``ota1_offset``, ``comparator_offset``, ``int1_injection``). ``clockgen_phase2`` and ``int1_residue`` hold the circuits, loads and start from power-down of ``clockgen_check`` and ``int1_step`` and simulate only what the model reads. ``int1_residue`` keeps the 2 ns largest step of ``int1_step``, because 10 ns moved the first residue at slow from -11.05 to -8.34 uV. The level sweeps skip the direct Newton step of each operating point (``option noopiter``), which failed at all 37 levels and went to gmin stepping anyway. The level sweeps keep the operating point that each ``ac`` analysis solves (``option keepopinfo``), so every level costs one operating point. ``ota1_model`` reads the gain at 10 Hz. ``ota2_levels`` reads it at 1 kHz, far under the 27 kHz pole of ota2, because at 85 C the leakage of the off switches of ``int2_sc`` into its high-impedance nodes still raised the 10 Hz gain at 0.45 V by 28 %.
 
 .. list-table::
    :header-rows: 1
@@ -111,36 +111,36 @@ Parameter decks
      - 0.3
    * - ``int2_sc_ratio``
      - two copies of ``int2_sc``, one held in phi1 and one in phi2, ``ac`` at 10 kHz
-     - 0.6
-   * - ``clockgen_check``
-     - 26 us of the clock generator and bias
-     - 19.6
-   * - ``int1_step``
-     - 15.1 us of both integrators with the clock generator and the comparator
-     - 53.1
+     - 0.3
+   * - ``clockgen_phase2``
+     - 13.6 us of the clock generator and bias
+     - 7.6
+   * - ``int1_residue``
+     - 11.1 us of both integrators with the clock generator and the comparator
+     - 41.3
    * - ``ota1_model``
      - ``.noise`` of ota1 in the phi2 network from 100 Hz to 1 GHz, its phi2 loop gain from 1 to 100 MHz, then one ``ac`` point at each of the 37 output levels
-     - 14.8
+     - 10.9
    * - ``ota2_levels``
      - ota2 in ``int2_sc`` held in phi2, one ``ac`` point at each of the 37 output levels
-     - 8.5
+     - 5.5
    * - ``ota1_slew``
      - operating point of ``ota1`` with the input pair overdriven
      - 0.4
    * - ``ota1_offset``
      - one operating point
-     - 0.5
+     - 0.4
    * - ``comparator_offset``
      - 18 us of bisection
-     - 5.1
+     - 4.5
    * - ``int1_injection``
      - 12.6 us of both integrators with the clock generator and the comparator, CHOP raised at 9 us
-     - 37.4
+     - 31.3
    * - total
      -
-     - 140
+     - 102.5
 
-The times come from ``signoff sim signoff/halfcyclechopadc.toml model_sndr --corner tt`` on the netlists of the first OTA with the 40 um input pair, on a machine shared with other simulations. Every run of ``model_sndr``, ``model_offset`` and ``int1_agree`` pays them once.
+The times come from ``model_sndr`` at tt in the clean-clone CI run of commit 9115046, on six cores that the rest of CI shared. Every run of ``model_sndr``, ``model_offset`` and ``int1_agree`` pays them once. Two runs of ``model_sndr`` at tt on a shared machine took 144 CPU-seconds with ``clockgen_check`` and ``int1_step`` in place of the two decks of their own (commit 8a3e7a0) and 126 with them (commit af9775e).
 
 Command lines
 -------------
@@ -183,7 +183,7 @@ The planted fault ``tests/faults/int1_ci_fifth.patch`` draws Ci1 at the size of 
 Results
 -------
 
-The figures come from the model with parameters from the extracted first-integrator core (40/2 um input pair) and schematic blocks, each from the clean-clone CI run of commit ce50619. The noise terms are estimates.
+The figures come from the model with parameters from the extracted first-integrator core (40/2 um input pair) and schematic blocks, each from the clean-clone CI run of commit 9115046. The noise terms are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -196,9 +196,9 @@ The figures come from the model with parameters from the extracted first-integra
      - fast
    * - SNDR, -6 dBFS tone (dB)
      - at least 78
-     - 85.50
-     - 84.65
-     - 84.93
+     - 85.53
+     - 84.67
+     - 84.98
    * - overload, second word less the lone word (counts)
      - within +-5
      - 0
@@ -206,7 +206,7 @@ The figures come from the model with parameters from the extracted first-integra
      - 0
    * - second word at +0.25 V less the exact 109,013.3 counts
      -
-     - -9.3
+     - -11.3
      - -13.3
      - -9.3
    * - white noise after decimation, estimate (uV rms)
@@ -224,16 +224,16 @@ The figures come from the model with parameters from the extracted first-integra
      - 0.20091
      - 0.20082
      - 0.20102
-   * - phi2 window from ``clockgen_check`` (ns)
+   * - phi2 window from ``clockgen_phase2`` (ns)
      -
-     - 457.1
+     - 457.0
      - 450.8
-     - 460.7
-   * - first-integrator reset residue from ``int1_step`` (uV)
+     - 460.6
+   * - first-integrator reset residue from ``int1_residue`` (uV)
      -
-     - -12.09
-     - -11.05
-     - -4.99
+     - -14.90
+     - -14.25
+     - -6.76
    * - phi2 time constant (ns)
      -
      - 14.0
@@ -250,7 +250,7 @@ With the 10/1 um input pair the same bench gave 81.45, 81.65 and 80.87 dB and 54
 SNDR against amplitude
 ----------------------
 
-``make sndr-sweep`` at tt on commit e25a8dc (model, extracted first-integrator core with the 40 um input pair, CMFB loops referred to the OTA replicas, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 89.5 dB at -1 dBFS. The same sweep on commit 4011bb4, before the replicas, gave the same figures within 0.03 dB. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input. The same sweep on commit f3b8b73, with the 10 um pair, peaked at 86.1 dB at -1 dBFS and gave 81.5 dB at -6 dBFS.
+``make sndr-sweep`` at tt on commit 9115046 (model, extracted first-integrator core with the 40 um input pair, CMFB loops referred to the five-MOS OTA replicas, noise terms estimated) gives the SNDR below, with the 100.6 Hz tone of ``model_sndr``. The SNDR rises with the amplitude up to -1 dBFS, so the converter stays noise-limited and shows no overload there, and the peak of the sweep is 89.6 dB at -1 dBFS. The same sweep on commit e25a8dc, with the 19- and 8-MOS replicas, peaked at 89.5 dB, and on commit 4011bb4, before the replicas, it gave the same figures within 0.03 dB. Note that the tone's peak at -1 dBFS (0.535 V) lies beyond the +-0.48 V of usable DC input. The same sweep on commit f3b8b73, with the 10 um pair, peaked at 86.1 dB at -1 dBFS and gave 81.5 dB at -6 dBFS.
 
 .. list-table::
    :header-rows: 1
@@ -269,22 +269,22 @@ SNDR against amplitude
    * - -12
      - 79.7
    * - -6
-     - 85.5
+     - 85.6
    * - -4
      - 87.5
    * - -3
      - 88.6
    * - -2
-     - 89.4
-   * - -1
      - 89.5
+   * - -1
+     - 89.6
 
-The parameter decks of that run took 148 CPU-seconds (``cpu_seconds.txt`` of the run).
+The parameter decks of the CI run of commit 9115046 took 102 CPU-seconds at tt (``cpu_seconds.txt`` of ``model_sndr``), on six cores that the rest of CI shared.
 
 Offset after CHSL
 -----------------
 
-``model_offset`` at tt over the 12 seeds of the mismatch rows (the clean-clone CI run of commit ce50619) takes the OTA and comparator offsets and the injection of each half from the transistor decks at each seed. The raw offset of one half follows the OTA offset, and the chopped word leaves at most 11.32 uV against the specification's 50 uV, most of it half the difference between the two injection figures. The mean of 32 words still carries about 3.5 uV rms of noise.
+``model_offset`` at tt over the 12 seeds of the mismatch rows (the clean-clone CI run of commit 9115046) takes the OTA and comparator offsets and the injection of each half from the transistor decks at each seed. The raw offset of one half follows the OTA offset, and the chopped word leaves at most 11.32 uV against the specification's 50 uV, most of it half the difference between the two injection figures. The mean of 32 words still carries about 3.5 uV rms of noise.
 
 .. list-table::
    :header-rows: 1
@@ -300,84 +300,84 @@ Offset after CHSL
    * - 1
      - -310.3
      - -4343.4
-     - -5.99
-     - 8.08
-     - -296.1
+     - -4.61
+     - 9.33
+     - -296.4
      - -8.74
    * - 2
      - 1871.2
      - -5663.4
-     - -12.39
-     - -14.50
-     - 1834.4
-     - 1.58
+     - -11.85
+     - -13.97
+     - 1833.2
+     - 0.72
    * - 3
      - -284.4
      - 8555.0
-     - 8.39
-     - 10.36
-     - -259.4
+     - 8.74
+     - 10.84
+     - -260.3
      - -2.29
    * - 4
      - -861.8
      - -1180.7
-     - 8.23
-     - -14.45
-     - -908.1
-     - 9.46
+     - 8.53
+     - -14.01
+     - -909.6
+     - 8.74
    * - 5
      - -1292.8
      - 7733.6
-     - 10.26
-     - -3.48
+     - 10.98
+     - -2.63
      - -1284.5
      - 7.31
    * - 6
      - -1535.6
      - 8055.0
-     - 15.03
-     - 5.50
-     - -1516.7
-     - 3.58
+     - 15.83
+     - 6.28
+     - -1516.2
+     - 4.01
    * - 7
      - -890.4
      - -6861.6
-     - -15.07
-     - -0.99
-     - -968.9
-     - -6.16
+     - -14.89
+     - -0.64
+     - -968.6
+     - -5.45
    * - 8
      - -303.9
      - -2752.3
-     - -3.00
-     - -8.48
+     - -2.68
+     - -8.06
      - -327.9
-     - 4.16
+     - 4.44
    * - 9
      - -460.5
      - 1909.5
-     - -17.59
-     - -40.25
+     - -17.48
+     - -40.21
      - -454.6
      - 11.32
    * - 10
      - 766.9
      - -4242.0
-     - -3.58
-     - -20.09
-     - 683.7
-     - 7.74
+     - -2.93
+     - -19.43
+     - 684.8
+     - 6.88
    * - 11
      - 879.7
      - 4825.5
-     - 17.22
-     - 30.54
-     - 820.7
-     - -10.18
+     - 18.33
+     - 31.72
+     - 824.4
+     - -9.46
    * - 12
      - -1137.3
      - 9388.0
-     - 2.17
-     - 10.79
-     - -1088.7
-     - -2.87
+     - 3.12
+     - 12.02
+     - -1089.0
+     - -3.87

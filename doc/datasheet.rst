@@ -70,26 +70,26 @@ Performance
 
 The source of each figure is marked M (behavioural model, with parameters from block simulations at the corner and the first integrator's core extracted), X (transistors with the extracted first integrator), S (transistor schematic with estimated wire loads) or L (routed logic). The runs are:
 
-- CI: a clean-clone ``.ci/run`` on 8 cores (``signoff run signoff/halfcyclechopadc.toml``) of commit ce50619, which ended SIGNOFF FAIL because the self-test conversion stopped at slow on a time step (``signoff/pending``). Every figure of the table below comes from this run.
-- Plots: one ``make datasheet-plots`` run on commit e25a8dc, whose circuit is that of the CI run.
+- CI: a clean-clone ``.ci/run`` on six cores (``signoff run signoff/halfcyclechopadc.toml``) of commit 9115046, which ended SIGNOFF OPEN because the self-test conversion stopped at slow on a time step (``signoff/pending``). Every figure of the table below comes from this run.
+- Plots: one ``make datasheet-plots`` run on commit 9115046, the circuit of the CI run.
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 =========================================================  ================  =======  =======  =======  ====
 Parameter                                                  Limit             tt       slow     fast     Src
 =========================================================  ================  =======  =======  =======  ====
-SNDR, -6 dBFS tone (dB)                                    at least 78       85.50    84.65    84.93    M
+SNDR, -6 dBFS tone (dB)                                    at least 78       85.53    84.67    84.98    M
 residual input offset after CHSL, worst of 12 seeds (uV)   within +-50       11.32                      M
 overload, second word less the lone +0.25 V word (counts)  within +-5        0        0        0        M
-model against transistors, first integrator (mV rms)       at most 5         0.737    0.686    0.819    M, X
+model against transistors, first integrator (mV rms)       at most 5         0.735    0.685    0.820    M, X
 first OTA DC gain in its integrating load (dB)             at least 60       80.2     75.6     79.6     X
 first OTA phase margin (deg)                               at least 55       89.7     93.0     87.8     X
 second OTA phase margin, worse phase (deg)                 at least 55       86.0     86.2     85.7     S
-first integrator settling to 0.1 % (ns)                    at most 400       149      242      122      X
-wake-up (us)                                               at most 20        8.78     7.78     8.78     X
+first integrator settling to 0.1 % (ns)                    at most 400       151      241      122      X
+wake-up (us)                                               at most 20        8.78     6.78     9.78     X
 bias start-up after a supply ramp (us)                     at most 20        9.17     9.71     9.04     S
-analog current powered down, 85 C (uA)                     at most 0.5       0.026    0.005    0.141    X
-active power at 1.2 V, 27 C (mW)                           at most 0.3       0.120    0.105    0.138    X
+analog current powered down, 85 C (uA)                     at most 0.5       0.025    0.005    0.136    X
+active power at 1.2 V, 27 C (mW)                           at most 0.3       0.114    0.100    0.131    X
 full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0005                    X
 self-test conversions, larger error (% of Vref)            within +-3        -0.134   stopped  -0.134   X
 smallest non-overlap gap, complements included (ns)        at least 5        18.56    19.04    18.26    S
@@ -112,7 +112,7 @@ Curves
 
 .. figure:: plot_sndr_sweep.png
 
-   SNDR against tone amplitude, model at tt (``make sndr-sweep``). The peak of the sweep is 89.5 dB at -1 dBFS.
+   SNDR against tone amplitude, model at tt (``make sndr-sweep``). The peak of the sweep is 89.6 dB at -1 dBFS.
 
 .. figure:: plot_offset.png
 
@@ -126,4 +126,4 @@ Curves
 
    The first integrator's core as drawn: the switched-capacitor network ``int1_sc`` above the first OTA ``ota1``.
 
-The curves are drawn by ``tools/datasheet_plots.py`` from the folders of one ``make datasheet-plots`` run on commit e25a8dc, which ran ``model_sndr`` and ``wakeup`` at tt, ``model_offset`` at 12 seeds and ``make sndr-sweep``, with the same figures as the table.
+The curves are drawn by ``tools/datasheet_plots.py`` from the folders of one ``make datasheet-plots`` run on commit 9115046, which ran ``model_sndr`` and ``wakeup`` at tt, ``model_offset`` at 12 seeds and ``make sndr-sweep``, with the same figures as the table.

@@ -27,6 +27,12 @@ First integrator common mode 27 mV under its target at slow
 Ringing ota1 replica
    The first replica of ``ota1`` ran its NMOS booster loop in a 2.3 MHz limit cycle at tt, because the replica's cascode drain sits on the low-impedance level node and not on a high-impedance output. The swing reached ``refn`` through the gate of the input copy, and ``int1_step`` at tt read 2463 ns. A 2/2 um MOS gate of about 30 fF on the booster output damps it, and kicks decay within 0.5 us at every corner. A 50 fF MIM capacitor in the same place stopped ``wakeup`` at slow with "timestep too small" at 18.04 us on a clock edge.
 
+Diode-connected ota1 replica off the balance level
+   The 19-MOS replica of ``ota1`` was cut down to save PSP devices in every converter transient. A PMOS source into a diode-connected 9/4 um sink finger, four MOS, missed ``ota1``'s balance level by +1.4, -3.5 and +7.0 mV at tt, slow and fast (DC decks of the bias with both OTAs, outputs held at 0.6 V and inputs at ``refn``). Its sink drain sits at the level, 0.34 to 0.38 V, while ``ota1``'s booster holds the fold node at 0.12, 0.20 and 0.31 V at slow, tt and fast, and at 4 um the finger carries up to 12 % more current at the higher drain voltage. A cascode on ``vbnc`` and a self-cascode did not follow the fold node over the corners. The replica now has an NMOS cascode in weak inversion whose gate sits 24 kohm of rppd above the level, so that the sink drain follows the fold node the way the booster's level shift does. With the source width trimmed it lies within -0.91 to +0.83 mV of the balance at tt, slow, fast and eight crossings, and the ``ota2`` replica, a source, a cascode on ``vbnc`` and a sink, within -1.48 to +1.37 mV.
+
+Level capacitors that stopped the wake-up at slow
+   With 1 pF and 0.5 pF of MIM on the levels of the five-MOS replicas, ``wakeup`` at slow stopped with "timestep too small, cause unrecorded" at 10.0435 us, and with NMOS gate capacitors of 10/10 and 5/10 um in their place at 14.0434 us, both 43 ns after a falling clock edge at the start of phase 1 (``doc/transient_window.rst``). Without them it completes at every corner. The refresh edges then kick the level, so the first common mode ends +5.0 mV from its target at tt (+2.6 mV with the capacitors) and +11.5 mV at fast (+6.7 mV), and the wake-up at fast takes one cycle more, 9.78 us against the 10 us stretch row. Neither replica has a level capacitor.
+
 Bias and clock generation
 -------------------------
 
@@ -142,7 +148,7 @@ Converter runs that stop with single-ramp clock edges or long steps
    A 45-cycle window of ``conv_selftest`` (``make window``) stops with "timestep too small, cause unrecorded" on the first corner of a falling clock edge after a run of largest steps: on the netlists of commit 96ec1e6 at tt (extracted first integrator), the single-ramp variant at 100 ns stops at 40.5015 us, 1.5 ns into a rising edge, and the segmented variant at 50 ns at 34.000 us, on a falling corner; earlier netlists stopped the single-ramp variants at 50 and 100 ns at 43.000 and 31.000 us, and an earlier recorded run stopped the segmented 100 ns variant at 38.000 us and the single-ramp 20 ns variant 1.3 to 2.2 ns into an edge. Single ramps also stopped ``conv_full`` at tt, ``conv_selftest`` at fast and ``wakeup`` at slow. At the 31.000 us stop every attempt from the first step after the corner down to the smallest step runs to the 101st iteration, the Newton iterates after the corner are not a number (ngspice names no node for a NaN, hence "cause unrecorded"), and the last accepted point is finite everywhere. Halting the run on the corner and then holding the clock, changing the 1 kohm pin resistor to 10 ohm, 100 ohm or 1.1 kohm, or the 2 fF at ``request1`` to 2.2 fF, lets it pass, while 11 fF in place of 10 fF on DRDY does not, so the NaN comes from the clock gate at the pin; a 50 ohm pin resistor from the start moves the stop to 36.000 us in another variant. A 2 ns d_cosim delay, a 1 ps sequencer precision, up to 200 fF on CLK, itl4 (which ngspice raises to 100 anyway), KLU, a 50 ohm pin resistor and a 10 fF wire estimate at CLK did not remove the stops (``doc/transient_window.rst``). The device in the gate that first produces the NaN is not found, so every bench keeps the ten-segment edges and a 20 ns largest step.
 
 Self-test conversion stopped at slow after the CMFB replicas
-   With both CMFB loops refreshed from the OTA replicas, ``conv_selftest`` at slow stops with "timestep too small, cause unrecorded" 43 ns after a falling clock edge, at 14.0427 us in the clean-clone CI run of commit ce50619, while tt and fast convert as before (-0.134 % of Vref). Three changes to the replicas, each in a copy of the project through ``signoff sim`` at slow, moved the stop without removing it: the ota1 replica's level capacitor at 24 um in place of 25.8 um (7.0437 us), its booster gate load at 2.4 um in place of 2 um (13.0434 us), and 10 kohm of rppd between each replica and its refresh switches (22.0433 us). The stop is the clock-edge stop of the 45-cycle window (``doc/transient_window.rst``), whose first NaN device is not found, and the row stands in ``signoff/pending``.
+   With both CMFB loops refreshed from the OTA replicas, ``conv_selftest`` at slow stops with "timestep too small, cause unrecorded" 43 ns after a falling clock edge, at 14.0427 us in the clean-clone CI run of commit ce50619, while tt and fast convert as before (-0.134 % of Vref). Five changes to the replicas, each in a copy of the project through ``signoff sim`` at slow, moved the stop without removing it: the ota1 replica's level capacitor at 24 um in place of 25.8 um (7.0437 us), its booster gate load at 2.4 um in place of 2 um (13.0434 us), 10 kohm of rppd between each replica and its refresh switches (22.0433 us), the five-MOS replicas with their level capacitors (79.0433 us) and without them (52.0438 us). With the committed replicas, a largest step of 8, 10 and 12 ns in place of 20 ns stopped the run at the same place in other cycles, while 5 and 15 ns completed it. Every stop falls at the start of phase 1, where a failed Newton attempt leaves an iterate that the PSP devices cannot evaluate and every later attempt starts from it (``doc/transient_window.rst``), and the row stands in ``signoff/pending``.
 
 Cheaper clock delay chains that overlapped the phases
    Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS with gaps of 7.6, 10.3 and 6.2 ns at tt, slow and fast, but p1d and p2d both rose to about 0.75 V at wake-up at slow, because the phase drivers are powered while the delay nodes still charge. A version with one MIM a chain gave a 3.8 ns gap at fast. Both were withdrawn, and the conversion cost stays at 3.36 CPU-seconds per cycle.

@@ -27,12 +27,12 @@ Noise and error terms
      - 183 uV (tt), 204 uV (slow), 200 uV (fast), as ``model_sndr`` extracts it
      - 6.2 uV (tt), 7.2 uV (slow), 7.1 uV (fast)
    * - OTA1 flicker after CHSL
-     - residue of 1/f noise near 1 kHz at 200 nV/rtHz, from the plan. The ``.noise`` fit of the model's parameters gives 265 to 311 nV/rtHz over the corners with the 40/2 um input pair and 18/4 um sinks (526 to 583 nV/rtHz with the 10/1 um pair), and the model then reaches 84.65 to 85.50 dB with every term (model, ``model_sndr`` in the clean-clone CI run of commit ce50619, ``doc/behavioural_model.rst``)
+     - residue of 1/f noise near 1 kHz at 200 nV/rtHz, from the plan. The ``.noise`` fit of the model's parameters gives 265 to 311 nV/rtHz over the corners with the 40/2 um input pair and 18/4 um sinks (526 to 583 nV/rtHz with the 10/1 um pair), and the model then reaches 84.67 to 85.53 dB with every term (model, ``model_sndr`` in the clean-clone CI run of commit 9115046, ``doc/behavioural_model.rst``)
      - 
      - 6 uV
    * - Reset residue
-     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2, with the first integrator's core extracted from its layout (the clean-clone CI run of commit ce50619): -12.1 uV at tt, -11.1 uV at slow and -5.0 uV at fast on the first integrator, under 1.3 uV on the second, and the model takes these values at each reset. A state r left on the first integrator at the start of a half moves that half's result as an input of 2 r / (a1 (M - 1)), 0.24 uV for 12.1 uV. The crossing ``fast_hot_low`` gave 79.4 uV (1.6 uV at the input) on commit 254044a (``doc/corner_crossings.rst``)
-     - 12.1 uV at most at the CI corners
+     - ``int1_step`` resets in every phi1 and reads the state left at the start of phi2, with the first integrator's core extracted from its layout (the clean-clone CI run of commit 9115046): -15.0 uV at tt, -14.6 uV at slow and -6.8 uV at fast on the first integrator, under 1.3 uV on the second, and the model takes the values of ``int1_residue``, the same circuit without the held phase, at each reset. A state r left on the first integrator at the start of a half moves that half's result as an input of 2 r / (a1 (M - 1)), 0.29 uV for 15.0 uV. The crossing ``fast_hot_low`` gave 79.4 uV (1.6 uV at the input) on commit 254044a (``doc/corner_crossings.rst``)
+     - 15.0 uV at most at the CI corners
      - 2 uV budgeted
    * - Total
      - root sum of squares, with the slow-corner OTA noise

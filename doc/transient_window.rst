@@ -12,20 +12,22 @@ Each largest step (20, 50 and 100 ns) is run with both clock forms. A segmented 
 Results
 -------
 
-``make window`` at tt on the netlists of commit 254044a, with the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator and ngspice's sparse solver. Every block other than the first integrator is a schematic, and ``ota1`` and ``int1_sc`` come from their extracted layouts as in every bench. The six variants ran two at a time on six cores that other simulations shared. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
+``make window`` at tt on the netlists of commit 54f0e71, which commit 9115046 carries unchanged, with the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator, the five-MOS OTA replicas of both CMFB loops and ngspice's sparse solver. Every block other than the first integrator is a schematic, and ``ota1`` and ``int1_sc`` come from their extracted layouts as in every bench. The six variants ran four at a time on eight cores that four other simulations shared. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
 
 ======================  ===============  =====  ===============  ===============  =================
 Variant                 Completed        CPU s  Accepted points  Rejected points  Newton iterations
 ======================  ===============  =====  ===============  ===============  =================
-window_ramp_20n         yes              186    18589            7532             103085
-window_ramp_50n         no, 31.5015 us   135    12329            5213             143646
-window_ramp_100n        no, 31.000 us    112    11972            5131             140936
-window_segmented_20n    yes              159    21327            7144             102673
-window_segmented_50n    yes              162    20470            7172             101848
-window_segmented_100n   no, 36.000 us    122    16153            5693             163616
+window_ramp_20n         yes              130    18586            7737             103710
+window_ramp_50n         no, 5.5015 us    16     1385             576              18088
+window_ramp_100n        no, 17.0015 us   51     6144             2652             75116
+window_segmented_20n    yes              129    21259            7247             102944
+window_segmented_50n    yes              129    20399            7249             101929
+window_segmented_100n   no, 31.000 us    91     13833            4967             141028
 ======================  ===============  =====  ===============  ===============  =================
 
-``window_ramp_50n`` stopped 1.5 ns into a rising clock edge, and ``window_ramp_100n`` and ``window_segmented_100n`` exactly on the first corner of a falling edge, all with "timestep too small, cause unrecorded", which are the two kinds of stop described below. Three of the six variants complete, so the target is not met. The segmented 20 ns variant is the committed deck cut to 45 cycles. It needs 474 accepted and 159 rejected points and 2,282 Newton iterations a cycle, against 521, 157 and 2,266 before the clock generator was redesigned.
+``window_ramp_50n`` stopped 1.5 ns into a rising clock edge, ``window_ramp_100n`` 1.5 ns into a falling one and ``window_segmented_100n`` exactly on the first corner of a falling edge, all with "timestep too small, cause unrecorded". Three of the six variants complete, so the target is not met. The segmented 20 ns variant is the committed deck cut to 45 cycles. It needs 472 accepted and 161 rejected points and 2,288 Newton iterations a cycle.
+
+On the netlists of commit 254044a, before the CMFB replicas, the same three variants stopped, ``window_ramp_50n`` at 31.5015 us, 1.5 ns into a rising edge, and ``window_ramp_100n`` and ``window_segmented_100n`` at 31.000 and 36.000 us on falling corners, and the segmented 20 ns variant needed 474 accepted and 159 rejected points and 2,282 iterations a cycle, against 521, 157 and 2,266 before the clock generator was redesigned.
 
 Two earlier netlists of the new generator gave other sets of stops. On commit ffd3456 (the early phase 1 gate and the phase 2 ramp's pull-up on CLK, KLU in the conversion decks) ``window_ramp_20n`` stopped at 9.5015 us and ``window_segmented_100n`` at 36.000 us, and the other four completed. On its first netlist (2 um pull-ups in the early-phase gates, the old comparator, no KLU) ``window_ramp_50n`` and ``window_ramp_100n`` stopped at 28.5015 us, 1.5 ns into a rising edge, and the other four completed. So the stops stayed at the clock pin, and they still move between variants with small changes of the netlist.
 
@@ -72,25 +74,64 @@ In the first batch the new generator (its first netlist, with 2 um pull-ups in t
 
 The clean-clone runs alone do not show the saving on ``conv_full``. At tt it took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone CI run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both gave the word 109,010, 2 counts under the ideal loop's 109,012. A copy of the deck with ``rusage all`` ran for both netlists side by side at tt (``signoff sim`` on a configuration that includes each commit's own, two of six busy cores): per cycle, commit ac10794 needed 542 accepted and 169 rejected points, 2,387 iterations and 4.10 CPU seconds (4,296 s in all), and commit f3b8b73 490, 168, 2,387 and 3.54 (3,707 s), 14 % less for the same iterations. So the machine ran slower than in the run of commit 595fcec, and the full conversion saves what the window saves.
 
-The aim of 2.0 CPU seconds a cycle is not met, and three attempts are recorded:
+The aim of 2.0 CPU seconds a cycle is not met, and five attempts are recorded:
 
 1. The lean clock generator (84 to 49 MOS) saved 15 % in the first batch and 14 % in the third, with the comparator's cut below.
 2. The comparator lost 7 MOS (y is taken from its set-reset latch, and the plus select needs no gate of its own), and KLU went into every transient deck for a further 8 %. KLU stopped ``conv_selftest`` at slow and was taken out of the conversion decks again.
 3. Single-ramp clock edges, which cut the accepted points by 13 % against the segmented edges in the run above, raised the rejected points by 5 %, left the iterations within 1 % and cost more CPU time (``window_ramp_20n`` against ``window_segmented_20n``), and two single-ramp variants stop. The benches keep the segmented edges.
+4. The CMFB replicas of both OTAs were cut from 19 and 8 MOS to 5 each (section below), 7 % less CPU time for the same iterations.
+5. ngspice's charge tolerance raised to 1e-13 without KLU, on the netlist of commit 8a3e7a0: every run stopped (section below).
 
-The bound shows why 2.0 is out of reach of the clock generator. On the netlist of commit ac10794 one iteration cost about 1.5 ms of CPU on a quiet machine, 5.4 us a device, and the third batch shows the same cost a device on the new netlist. With 243 devices a cycle of 2.0 CPU seconds allows about 1,520 iterations, which is below the 1,706 that the converter needs when its clock comes from ideal sources. The generator adds about 580 iterations a cycle through its rejected steps, and a generator that added none would still leave the cycle at about 2.2 seconds. Below that, devices must leave the amplifiers, the switch networks or the bias.
+The bound shows why 2.0 is out of reach of the clock generator. On the netlist of commit ac10794 one iteration cost about 1.5 ms of CPU on a quiet machine, 5.4 us a device, and the third batch shows the same cost a device on the new netlist. With 243 devices (commit 254044a) a cycle of 2.0 CPU seconds allows about 1,520 iterations, which is below the 1,706 that the converter needs when its clock comes from ideal sources. The generator adds about 580 iterations a cycle through its rejected steps, and a generator that added none would still leave the cycle at about 2.2 seconds. Below that, devices must leave the amplifiers, the switch networks or the bias.
+
+Five-MOS replicas
+~~~~~~~~~~~~~~~~~
+
+The 40 um input pair of ``ota1`` is drawn as common-centroid segments that the extraction keeps as separate devices, so the extracted ``ota1`` holds 59 PSP devices, and with the two CMFB replicas (19 and 8 MOS) the window of commit 8a3e7a0 held 284. The replicas now have 5 MOS each, which leaves 267 (59 in ``ota1``, 49 in ``clockgen``, 44 in ``comparator``, 31 each in ``int1_sc`` and ``int2_sc``, 19 in ``bias``, 12 in ``ota2``, 5 in each replica and 12 in the three kit buffers). The two netlists ran side by side on the segmented 20 ns window, each through ``signoff sim`` at tt beside one other simulation.
+
+=====================  ==============  ==============
+Window, per cycle      commit 8a3e7a0  commit 9115046
+=====================  ==============  ==============
+PSP MOS                284             267
+Accepted points        474             472
+Rejected points        161             161
+Newton iterations      2,290           2,288
+CPU s                  3.05            2.83
+=====================  ==============  ==============
+
+Charge tolerance on the present netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.options chgtol=1e-13`` without KLU was added to scratch copies of ``conv_selftest`` and ``conv_full`` on the netlists of commit 8a3e7a0 and run through ``signoff sim``. ``conv_selftest`` stopped at 7.03554 us at tt and at 9.04694 us at slow, 36 and 47 ns after a falling clock edge, and ``conv_full`` at tt stopped at 7.03554 us as well. ``tools/window.py`` on the same copy stopped all six variants, five of them in the wake-up between 3.1 and 7.1 us and ``window_ramp_100n`` at 38.000 us. The charge tolerance stays at ngspice's default.
 
 Where the stops are
 -------------------
 
-Every stop seen on this window and on the converter benches falls in one of two places:
+Every stop seen on this window and on the converter benches falls in one of three places:
 
 - Between 1.3 and 2.2 ns into a single-ramp clock edge, where the pin passes the switching point of the clock gate. This stopped ``conv_full`` at tt at 731.5 us, ``conv_selftest`` at fast at 54.50 us and ``wakeup`` at slow at 37.0017 us, all with single-ramp edges, ``window_ramp_20n`` in an earlier run and ``window_ramp_50n`` in the run above.
 - Exactly on the first corner of a falling clock edge, which is also where the repeating clock source starts its period, after a run of largest steps, with the pin at VDD and the logic idle. ``window_ramp_100n`` and ``window_segmented_100n`` in the run above stop there.
+- At the start of phase 1, when the falling ramp of p1db turns p1e on, 35 to 47 ns after a falling clock edge. This is where ``conv_selftest`` stops at slow on every netlist since the CMFB replicas, and where the charge tolerance of 1e-13 stopped the conversions at tt (sections below).
 
 The ten-segment edges avoid the first kind at 20 ns, because the breakpoints of the segments keep every step across the gate threshold at 0.5 ns.
 
 With the new clock generator the stops fall in the same two places. On its first netlist the pin drove the clock gate (``xgate_p1``, ``xgate_n1``), the early phase 1 gate and the phase 2 ramp's pull-up. On commit 254044a it drives the EN-gated NAND alone (``xgate_p1``, ``xgate_n1``), and the window stops in both places all the same. A scratch copy of the first netlist took the sequencer's clock from a kit buffer (``sg13g2_buf_1`` on VDDD) in place of the pin, so that the ``adc_bridge`` saw a sharp edge. ``window_ramp_50n`` and ``window_ramp_100n`` then stopped earlier, at 13.0015 and 14.0015 us, 1.5 ns into a falling edge. There the pin is at 0.84 V, above the buffer's threshold, so the buffer and the bridge had not switched. The stop needs no event in the logic, only the PMOS at the pin starting to conduct. The device that gives the first NaN is still not found.
+
+Stops at the start of phase 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow, ``conv_selftest`` stops with "timestep too small, cause unrecorded" between 43.3 and 43.8 ns after a falling clock edge on every netlist that refreshes the CMFB from replicas: 14.0427 us with the 19-MOS ota1 replica (commit ce50619), 7.0437, 13.0434 and 22.0433 us with three changes to that replica (``doc/design_failures.rst``), 79.0433 us with the five-MOS replicas and their level capacitors and 52.0438 us without them (commit 54f0e71). The same place stopped ``wakeup`` at slow at 18.04 us with a 50 fF MIM on the old replica's booster output, at 10.0435 us with 1 pF and 0.5 pF MIM on the five-MOS replicas' levels and at 14.0434 us with MOS gate capacitors there. Tt and fast complete on all of them, and slow completed before the replicas.
+
+A copy of the slow run that saved every node from 78.8 us (the run folder of ``signoff sim`` with ngspice started in it) shows the state at the last accepted point, 79.0433 us. Phase 2 has ended, p1db falls on its bias ramp through 0.67 V at 23 mV/ns, p1e is just leaving 0 V, the comparator is precharged and the last steps were 1.8 to 4.4 ns. The next attempt takes p1e up through the comparator's tail, the bottom-plate switches of both integrators and the chain of phase 1, and never converges. Raising the four StrongARM wire loads from 2 to 10 fF, adding a clock breakpoint 25 ns after each edge so that the step restarts short before phase 1, and taking the 55 mohm series resistor out of the kit's MIM model each moved the chgtol stop at tt to another cycle (6.039, 29.041 and 34.036 us), always at the start of phase 1, so none of them removes it.
+
+The largest step does not decide it either. Copies of ``conv_selftest`` at slow on commit 9115046 with a largest step of 5, 8, 10, 12 and 15 ns in place of 20 ns completed with 5 and 15 ns and stopped at the start of phase 1 with 8, 10 and 12 ns, at 37.0434, 85.0432 and 77.0437 us.
+
+Why a stop is final
+~~~~~~~~~~~~~~~~~~~
+
+After a Newton solve fails, ngspice's transient loop (``dctran.c``) cuts the step by eight and tries again from the last iterate of the failed attempt, not from the last accepted point. Built-in SPICE models do not see that iterate in the first iteration of the new attempt, because they extrapolate their terminal voltages from the accepted states (``MODEINITPRED``). The kit's PSP devices are loaded through OSDI (``osdiload.c``), which evaluates every device at the last iterate. Once an iterate holds a NaN, or a voltage at which the model returns one, every later attempt starts from it and runs to the iteration limit, down to the smallest step: the "timestep too small, cause unrecorded" seen here, where each attempt counts 101 iterations. This reading of ngspice's source fits the stops above. A Newton failure at a hard step, which a run with built-in models would survive by a shorter step, ends an OSDI run when its last iterate is not finite. The NaN shows at ``clk`` only because that is the first node of the matrix that no source fixes.
+
+``set ngdebug`` also shows a NaN in the first iterations of the operating point of every deck that holds the integrators (``conv_selftest``, ``powerdown``, ``int1_step``, ``ota1_loop``, ``ota2_loop``), and none in the decks of the clock generator, the comparator, the bias or the logic alone. The operating point recovers because each gmin step restarts from a finite solution. The device that gives it was not found.
 
 Earlier netlists
 ----------------

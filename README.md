@@ -23,9 +23,9 @@ Every conversion has two halves of 512 cycles. In half A the input reaches the s
 |---|---|---|
 | `analog/ota1.sp` | first OTA | folded cascode with gain-boosted cascodes, PMOS input pair of 40/2 um a side, 50 uA |
 | `analog/int1_sc.sp` | first integrator network | input chopper, bottom-plate sampling, DAC, reset, SC-CMFB; Cs1 = 1 pF, Ci1 = 5 pF |
-| `analog/ota1_replica.sp` | CMFB level of the first integrator | one sink finger of ota1 with the currents that feed it, at ota1's densities and drain voltages, whose sink voltage is the level to which the SC-CMFB refreshes |
+| `analog/ota1_replica.sp` | CMFB level of the first integrator | five MOS: one sink finger of ota1 fed at ota1's density, under a weak-inversion cascode that holds its drain near ota1's fold node; its gate voltage is the level to which the SC-CMFB refreshes |
 | `analog/ota2.sp` | second OTA | folded cascode, 15 uA |
-| `analog/ota2_replica.sp` | CMFB level of the second integrator | one half of ota2 with its output tied to the sink gate, the level to which the SC-CMFB of the second integrator refreshes |
+| `analog/ota2_replica.sp` | CMFB level of the second integrator | five MOS: one sink of ota2 fed at its density under a cascode on vbnc, whose gate voltage is the level to which the SC-CMFB of the second integrator refreshes |
 | `analog/int2_sc.sp` | second integrator network | Cs2 = 0.5 pF, Cd2 = 0.2 pF, Ci2 = 1.5 pF, reset, SC-CMFB |
 | `analog/comparator.sp` | comparator | StrongARM, SR latch that gives y, DAC select drivers with the cycle-0 force, 44 MOS |
 | `analog/bias.sp` | bias | weak-inversion beta multiplier with rppd, start-up branch, power-down switches |
@@ -51,22 +51,22 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` on 8 cores (`signoff run signoff/halfcyclechopadc.toml`) on commit ce50619, which ended SIGNOFF FAIL on one item, the self-test conversion at slow, which stopped (`signoff/pending`), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, which also runs the overload conversions, `model_offset` at 12 seeds and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` on six cores (`signoff run signoff/halfcyclechopadc.toml`) on commit 9115046, which ended SIGNOFF OPEN with one item open, the self-test conversion at slow, which stopped (`signoff/pending`), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, which also runs the overload conversions, `model_offset` at 12 seeds and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | first OTA DC gain in its integrating load (X) | at least 60 dB | 80.2 | 75.6 | 79.6 | `ota1_loop` |
 | first OTA phase margin, phi2 network (X) | at least 55 deg | 89.7 | 93.0 | 87.8 | `ota1_loop` |
 | second OTA phase margin, worse of phi2 and phi1 in `int2_sc` | at least 55 deg | 86.0 | 86.2 | 85.7 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step, judged against the end of a 2.47 us phi2 (X) | at most 400 ns | 149 | 242 | 122 | `int1_step` |
-| wake-up, bias within 2 % and inside 125 mV +-35 %, both common modes within 20 mV of (REFP + REFN) / 2 (X) | at most 20 us | 8.78 | 7.78 | 8.78 | `wakeup` |
+| first integrator settling to 0.1 % of a 240 mV step, judged against the end of a 2.47 us phi2 (X) | at most 400 ns | 151 | 241 | 122 | `int1_step` |
+| wake-up, bias within 2 % and inside 125 mV +-35 %, both common modes within 20 mV of (REFP + REFN) / 2 (X) | at most 20 us | 8.78 | 6.78 | 9.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
-| analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.026 | 0.005 | 0.141 | `powerdown` |
-| active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.120 | 0.105 | 0.138 | `active` |
+| analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.025 | 0.005 | 0.136 | `powerdown` |
+| active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.114 | 0.100 | 0.131 | `active` |
 | full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0005 | | | `conv_full` |
 | self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | stopped | -0.134 | `conv_selftest` |
 | self-test conversions of +0.48 V and -0.48 V, larger error (X) | within +-3 % of Vref | -0.97 | | | `conv_edge` |
-| first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 240.9 | 240.8 | 240.2 | `int1_step` |
+| first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 241.0 | 240.8 | 240.9 | `int1_step` |
 | first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 1.87 | | | `ota1_offset` |
 | comparator input offset, worst of 12 seeds | at most 30 mV | 9.39 | | | `comparator_offset` |
 | charge-injection imbalance of the first integrator, worse half, worst of 12 seeds (X) | at most 0.15 mV | 0.040 | | | `int1_injection` |
@@ -77,14 +77,14 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 | clock outputs at a wrong level with EN low | 0 | 0 | 0 | 0 | `clockgen_check` |
 | wrong comparator decisions, both DAC selects on | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `comparator_check` |
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
-| sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.24 | 0.04, 0.03 | 0.09, 1.13 | `powerdown` |
+| sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.24 | 0.04, 0.02 | 0.09, 1.11 | `powerdown` |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
 | sequencer after the OpenROAD flow, routing violations | 0 | 0 | | | `logic_flow` |
 | sequencer worst setup and hold slack over the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.123 | | | `logic_flow` |
-| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 85.50 | 84.65 | 84.93 | `model_sndr` |
+| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 85.53 | 84.67 | 84.98 | `model_sndr` |
 | residual input offset after CHSL, worst of 12 seeds, per-half injection (M) | within +-50 uV | 11.32 | | | `model_offset` |
 | word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_sndr` |
-| model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.737 | 0.686 | 0.819 | `int1_agree` |
+| model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.735 | 0.685 | 0.820 | `int1_agree` |
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
@@ -106,9 +106,9 @@ Figures that the review needs and no row holds, from the same runs except where 
 | first OTA gain at +-0.45 V differential output (dB) (X) | 78.9 | 74.3 | 59.3 | `ota1_loop` |
 | second OTA DC gain (dB) | 46.4 | 46.4 | 45.3 | `ota2_loop` |
 | first OTA noise after decimation, a .noise estimate (uV rms), extracted first OTA with the 40 um pair, `signoff sim` runs of `ota1_noise` on commit 8d5dbdd outside CI | 6.24 | 7.18 | 7.09 | `ota1_noise` |
-| reset residue of the first and second integrator at the start of phi2, signed (uV) (X) | -12.1, 0.27 | -11.1, 0.01 | -5.0, 1.24 | `int1_step` |
+| reset residue of the first and second integrator at the start of phi2, signed (uV) (X) | -15.0, 0.23 | -14.6, -0.01 | -6.8, 1.24 | `int1_step` |
 | second OTA phase margin in phi2, integrating (deg) | 92.5 | 94.6 | 91.8 | `ota2_loop` |
-| integrator common modes less (REFP + REFN) / 2 at the end of wake-up, first and second (mV) (X) | 2.1, 1.4 | -3.3, 0.4 | 6.6, -2.5 | `wakeup` |
+| integrator common modes less (REFP + REFN) / 2 at the end of wake-up, first and second (mV) (X) | 5.0, 3.9 | -4.6, -0.3 | 11.5, 3.1 | `wakeup` |
 
 The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). Its three corners took 33 minutes of bench time in the two-core clean-clone run of commit 254044a, and each now extracts the model's parameters from ten decks (about 140 CPU-seconds at tt). The logic testbench (`logic_sim`) runs the sequencer around the behavioural model in Verilator, with the model's typical parameters from `tests/cases/model_params_tt.txt` (written by `make logic-params`) and no noise, and holds each half and word to one quantization step of the result equation. The reset test stays in Icarus.
 
@@ -143,17 +143,19 @@ The first integrator's core is drawn. `signoff/ota1.toml` and `signoff/int1_sc.t
 | `tests/faults/ota1_pair_gate_swapped.patch` | one gate of the first OTA's input pair joined to the other input | LVS of `ota1` |
 | `tests/faults/result_weight_off_by_one.patch` | half result weighted M - k in place of M + 1 - k | row `logic_bench` |
 
-A transistor-level conversion cycle costs what the converter's 243 PSP devices cost in about 2,280 Newton iterations. The 45-cycle window of `conv_selftest` (`doc/transient_window.rst`, segmented 20 ns variant at tt with the extracted first integrator) and the full conversion (`conv_full` at tt with `rusage all`, the two netlists side by side) give, per 1 MHz cycle:
+A transistor-level conversion cycle costs what the converter's 267 PSP devices cost in about 2,290 Newton iterations. The 45-cycle window of `conv_selftest` (`doc/transient_window.rst`, segmented 20 ns variant at tt with the extracted first integrator) and the full conversion (`conv_full` at tt with `rusage all`, the two netlists side by side) give, per 1 MHz cycle:
 
 | Netlist | PSP MOS | Accepted points | Rejected points | Newton iterations | CPU s, same batch |
 |---|---|---|---|---|---|
 | commit ac10794, four-stage clock generator (84 MOS), 51-MOS comparator | 285 | 521 | 157 | 2,266 | 4.21 |
 | commit 254044a, two-ramp clock generator (49 MOS), 44-MOS comparator | 243 | 474 | 159 | 2,282 | 3.62 |
 | clock generator replaced by sources (scratch copy of commit ac10794) | 201 | 503 | 53 | 1,706 | 2.08 to 2.11 in other batches |
+| commit 8a3e7a0, 40 um input pair in the extracted `ota1` (59 devices), 19- and 8-MOS CMFB replicas | 284 | 474 | 161 | 2,290 | 3.05 |
+| commit 9115046, five-MOS CMFB replicas | 267 | 472 | 161 | 2,288 | 2.83 |
 | `conv_full`, commit ac10794 | 285 | 542 | 169 | 2,387 | 4.10 |
 | `conv_full`, commit f3b8b73 | 243 | 490 | 168 | 2,387 | 3.54 |
 
-The two netlists ran side by side with four other simulations on six cores, which is why both lie above the 3.39 to 3.46 CPU seconds that the old netlist took on a quiet machine; on the window the new one is 14 % cheaper. The clean-clone runs alone do not show the saving on the full conversion: `conv_full` at tt took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both runs gave the word 109,010 (the ideal loop gives 109,012). A copy of the deck with ``rusage all`` ran for both netlists side by side at tt (``signoff sim`` on a configuration that includes each commit's own, two of six busy cores): per cycle, commit ac10794 needed 542 accepted and 169 rejected points, 2,387 iterations and 4.10 CPU seconds (4,296 s in all), and commit f3b8b73 490, 168, 2,387 and 3.54 (3,707 s), 14 % less for the same iterations. So the machine ran slower than in the run of commit 595fcec, and the full conversion saves what the window saves. The aim of 2.0 CPU seconds a cycle is not met (`signoff/pending`). KLU saved 8 % of the window but stopped `conv_selftest` at slow, and only `powerdown` keeps it (`doc/design_failures.rst`). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run.
+The last two rows ran side by side with one other simulation, and the replicas' 17 fewer devices save 7 %. The rows of commits ac10794 and 254044a ran side by side with four other simulations on six cores, which is why both lie above the 3.39 to 3.46 CPU seconds that the old netlist took on a quiet machine; on the window the new one is 14 % cheaper. The clean-clone runs alone do not show the saving on the full conversion: `conv_full` at tt took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both runs gave the word 109,010 (the ideal loop gives 109,012). A copy of the deck with ``rusage all`` ran for both netlists side by side at tt (``signoff sim`` on a configuration that includes each commit's own, two of six busy cores): per cycle, commit ac10794 needed 542 accepted and 169 rejected points, 2,387 iterations and 4.10 CPU seconds (4,296 s in all), and commit f3b8b73 490, 168, 2,387 and 3.54 (3,707 s), 14 % less for the same iterations. So the machine ran slower than in the run of commit 595fcec, and the full conversion saves what the window saves. The aim of 2.0 CPU seconds a cycle is not met (`signoff/pending`). KLU saved 8 % of the window but stopped `conv_selftest` at slow, and only `powerdown` keeps it (`doc/design_failures.rst`). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run.
 
 Clean-clone runs of `.ci/run` with an empty HOME:
 
@@ -164,5 +166,7 @@ Clean-clone runs of `.ci/run` with an empty HOME:
 | 254044a | 2 (`taskset -c 0,1`) | 5,957 s | 195 minutes (11,629 s user, 90 s system) | SIGNOFF PASS on all three configurations |
 | f3b8b73 | 8 | 4,243 s | 199 minutes (11,852 s user, 101 s system) | SIGNOFF PASS on all three configurations |
 | ce50619 | 8 | 4,711 s | not printed, because `make test` stopped at the failed item | SIGNOFF FAIL on `halfcyclechopadc` (`convert_selftest` at slow stopped on a time step), SIGNOFF PASS on `ota1` and `int1_sc` |
+| 9115046 | 6 (`taskset -c 2-7`), beside the two-core run | 3,804 s | 172 minutes (10,259 s user, 67 s system) | SIGNOFF OPEN on `halfcyclechopadc` (`convert_selftest` at slow, in `signoff/pending`), SIGNOFF PASS on `ota1` and `int1_sc` |
+| 9115046 | 2 (`taskset -c 0,1`), beside the six-core run | 5,512 s | 178 minutes (10,585 s user, 69 s system) | the same |
 
-Of the 193 bench-minutes of the 8-core run of commit f3b8b73 (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. Since the model reads every parameter from a bench, each extraction also runs `int1_step`, `clockgen_check` and both halves of `int1_injection`, which adds about 85 CPU-seconds to each of the 18 model runs of CI. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+Of the 193 bench-minutes of the 8-core run of commit f3b8b73 (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. Since the model reads every parameter from a bench, each extraction also runs `int1_residue`, `clockgen_phase2` and both halves of `int1_injection`, which costs about 125 CPU-seconds in each of the 21 extractions of CI (`model_sndr`, `model_offset`, `int1_agree` and the planted fault on `sndr`). The two runs of commit 9115046 ran at the same time on disjoint cores of one machine. In the six-core run `signoff` started `conv_full` 6.5 minutes in, after the model benches, and it took 52 minutes for its 1,048 cycles (3.0 seconds a cycle) and ended the spec checks; the faults took 4 minutes more. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
