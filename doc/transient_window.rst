@@ -115,7 +115,7 @@ Every stop seen on this window and on the converter benches falls in one of thre
 
 The ten-segment edges avoid the first kind at 20 ns, because the breakpoints of the segments keep every step across the gate threshold at 0.5 ns.
 
-With the new clock generator the stops fall in the same two places. On its first netlist the pin drove the clock gate (``xgate_p1``, ``xgate_n1``), the early phase 1 gate and the phase 2 ramp's pull-up. On commit 254044a it drives the EN-gated NAND alone (``xgate_p1``, ``xgate_n1``), and the window stops in both places all the same. A scratch copy of the first netlist took the sequencer's clock from a kit buffer (``sg13g2_buf_1`` on VDDD) in place of the pin, so that the ``adc_bridge`` saw a sharp edge. ``window_ramp_50n`` and ``window_ramp_100n`` then stopped earlier, at 13.0015 and 14.0015 us, 1.5 ns into a falling edge. There the pin is at 0.84 V, above the buffer's threshold, so the buffer and the bridge had not switched. The stop needs no event in the logic, only the PMOS at the pin starting to conduct. The device that gives the first NaN is still not found.
+With the new clock generator the stops at the pin fall in the same two places. On its first netlist the pin drove the clock gate (``xgate_p1``, ``xgate_n1``), the early phase 1 gate and the phase 2 ramp's pull-up. On commit 254044a it drives the EN-gated NAND alone (``xgate_p1``, ``xgate_n1``), and the window stops in both places all the same. A scratch copy of the first netlist took the sequencer's clock from a kit buffer (``sg13g2_buf_1`` on VDDD) in place of the pin, so that the ``adc_bridge`` saw a sharp edge. ``window_ramp_50n`` and ``window_ramp_100n`` then stopped earlier, at 13.0015 and 14.0015 us, 1.5 ns into a falling edge. There the pin is at 0.84 V, above the buffer's threshold, so the buffer and the bridge had not switched. The stop needs no event in the logic, only the PMOS at the pin starting to conduct. The device that gives the first NaN is still not found.
 
 Stops at the start of phase 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

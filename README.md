@@ -168,5 +168,6 @@ Clean-clone runs of `.ci/run` with an empty HOME:
 | ce50619 | 8 | 4,711 s | not printed, because `make test` stopped at the failed item | SIGNOFF FAIL on `halfcyclechopadc` (`convert_selftest` at slow stopped on a time step), SIGNOFF PASS on `ota1` and `int1_sc` |
 | 9115046 | 6 (`taskset -c 2-7`), beside the two-core run | 3,804 s | 172 minutes (10,259 s user, 67 s system) | SIGNOFF OPEN on `halfcyclechopadc` (`convert_selftest` at slow, in `signoff/pending`), SIGNOFF PASS on `ota1` and `int1_sc` |
 | 9115046 | 2 (`taskset -c 0,1`), beside the six-core run | 5,512 s | 178 minutes (10,585 s user, 69 s system) | the same |
+| a1e95cd (documents only after 9115046) | 8, alone | 4,843 s | 204 minutes (12,176 s user, 83 s system) | the same; `conv_full` took 71 minutes |
 
-Of the 193 bench-minutes of the 8-core run of commit f3b8b73 (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. Since the model reads every parameter from a bench, each extraction also runs `int1_residue`, `clockgen_phase2` and both halves of `int1_injection`, which costs about 125 CPU-seconds in each of the 21 extractions of CI (`model_sndr`, `model_offset`, `int1_agree` and the planted fault on `sndr`). The two runs of commit 9115046 ran at the same time on disjoint cores of one machine. In the six-core run `signoff` started `conv_full` 6.5 minutes in, after the model benches, and it took 52 minutes for its 1,048 cycles (3.0 seconds a cycle) and ended the spec checks; the faults took 4 minutes more. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
+Of the 193 bench-minutes of the 8-core run of commit f3b8b73 (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. Since the model reads every parameter from a bench, each extraction also runs `int1_residue`, `clockgen_phase2` and both halves of `int1_injection`, which costs about 125 CPU-seconds in each of the 21 extractions of CI (`model_sndr`, `model_offset`, `int1_agree` and the planted fault on `sndr`). The two runs of commit 9115046 ran at the same time on disjoint cores of one machine. In the six-core run `signoff` started `conv_full` 6.5 minutes in, after the model benches, and it took 52 minutes for its 1,048 cycles (3.0 seconds a cycle) and ended the spec checks; the faults took 4 minutes more. The 8-core run of the same netlists a little later took 71 minutes for `conv_full` and 204 CPU-minutes in all, so the CPU time of the same work moved by 19 % between runs on this machine. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
