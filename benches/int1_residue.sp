@@ -65,18 +65,21 @@ foreach cycle 9 10
   let edge = -1
   meas tran edge when v(p2e)=$&half rise=1 td=$&t
   if edge > 0
-    let found = found + 1
     let before = edge - 2e-9
-    let value1 = 0
+    * a failed meas keeps its old value, so a value left at 1e9 means the read failed
+    let value1 = 1e9
     meas tran value1 find first at=$&before
-    let value2 = 0
+    let value2 = 1e9
     meas tran value2 find second at=$&before
-    let residue1 = residue1 + value1/2
-    let residue2 = residue2 + value2/2
+    if abs(value1) < 1 & abs(value2) < 1
+      let found = found + 1
+      let residue1 = residue1 + value1/2
+      let residue2 = residue2 + value2/2
+    end
   end
 end
 
-* a p2e edge that was not found leaves no residue
+* a p2e edge or a value that was not read leaves no residue
 if found = 2
   let int1_reset_residue_uv = 1e6*residue1
   let int2_reset_residue_uv = 1e6*residue2
