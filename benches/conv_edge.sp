@@ -1,15 +1,11 @@
 conv_edge: self-test conversions at both ends of the usable input range on transistors
 .include analog/adc_top.sp
+.include benches/clock_edges.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* clock edges of 5 ns in ten segments, so that every step across the logic threshold is short
-* a single 5 ns ramp stopped the transient solver where the pin crossed the input thresholds
-vclk clk_src 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5} 
-+ 3n {vdd*0.4} 3.5n {vdd*0.3} 4n {vdd*0.2} 4.5n {vdd*0.1} 5n {0} 500n {0} 500.5n {vdd*0.1} 
-+ 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7} 
-+ 504n {vdd*0.8} 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0
+xclock clk_src 0 clock_edges
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 2.2u 0 2.205u {vdd})
 ren en_src en 1k

@@ -2,15 +2,12 @@ int1_agree: first integrator on a recorded input and bitstream, for the model co
 .include analog/int1.sp
 .include analog/int2.sp
 .include tests/cases/int1_agree_sources.sp
+.include benches/clock_edges.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* clock edges of 5 ns in ten segments, as in every converter bench
-vclk clk_src 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5} 
-+ 3n {vdd*0.4} 3.5n {vdd*0.3} 4n {vdd*0.2} 4.5n {vdd*0.1} 5n {0} 500n {0} 500.5n {vdd*0.1} 
-+ 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7} 
-+ 504n {vdd*0.8} 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0
+xclock clk_src 0 clock_edges
 rclk clk_src clk 1k
 * starts powered down, so the operating point is the sleep state and every latch is defined
 ven en_src 0 pwl(0 0 2.2u 0 2.205u {vdd})

@@ -1,17 +1,13 @@
 int1_step: first integrator settling to a full-scale step
 .include analog/int1.sp
 .include analog/int2.sp
+.include benches/clock_edges.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * pins through their source impedance
-* clock edges of 5 ns in ten segments, so that every step across the logic threshold is short
-* a single 5 ns ramp stopped the transient solver where the pin crossed the input thresholds
-vclk cycles 0 pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5} 
-+ 3n {vdd*0.4} 3.5n {vdd*0.3} 4n {vdd*0.2} 4.5n {vdd*0.1} 5n {0} 500n {0} 500.5n {vdd*0.1} 
-+ 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7} 
-+ 504n {vdd*0.8} 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0
+xclock cycles 0 clock_edges
 * the high phase that starts at 12.5 us is held until 15 us, and the integrator's value at
 * its end is the final value that the settling is judged against, so that a slow doublet shows
 bclk clk_src 0 v = (time > 12.7u && time < 15u) ? vdd : v(cycles)

@@ -28,7 +28,7 @@ def bench_body(name):
     with open(os.path.join(ROOT, "benches", name + ".sp")) as deck:
         lines = deck.read().splitlines()[1:]
     text = "\n".join(lines)
-    return re.sub(r"^\.include\s+analog/", f".include {ROOT}/analog/", text, flags=re.M)
+    return re.sub(r"^\.include\s+(analog|benches)/", f".include {ROOT}/\\1/", text, flags=re.M)
 
 
 def deck_text(title, body, header, netlist):
