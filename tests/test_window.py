@@ -5,10 +5,9 @@ from window import WindowError
 
 DECK = """bench: a conversion
 .include analog/adc_top.sp
+.include benches/clock_edges.sp
 
-* clock edges of 5 ns in ten segments
-vclk clk_src 0 pwl(0 {vdd} 0.5n {vdd*0.9} 5n {0} 500n {0}
-+ 505n {vdd} 1000n {vdd}) r=0
+xclock clk_src 0 clock_edges
 rclk clk_src clk 1k
 
 .control
@@ -18,6 +17,14 @@ tran 10n 153u 0 20n
 meas tran supply find v(vdda) at=1u
 .endc
 .end
+"""
+
+CLOCK = """* clock at the pin
+.subckt clock_edges out vss
+vclk out vss pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 5n {0}
++ 22n {0} 26n {0} 500n {0} 500.5n {vdd*0.1}
++ 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0
+.ends clock_edges
 """
 
 LOG = """Total iterations = 108455
@@ -31,37 +38,46 @@ end_us = 4.500000e+01
 
 
 def test_ramp_variant_replaces_clock_and_window():
-    text = window.variant(DECK, "ramp", "100n")
+    text = window.variant(DECK, CLOCK, "ramp", "100n")
     assert text.startswith("window ramp 100n: bench: a conversion\n")
-    assert "vclk clk_src 0 pwl(0 {vdd} 5n 0 500n 0 505n {vdd} 1000n {vdd}) r=0\n" in text
-    assert "0.5n {vdd*0.9}" not in text
-    assert "ten segments" not in text
+    assert "vclk out vss pwl(0 {vdd} 5n {0}\n+ 22n {0} 26n {0} 500n {0}\n+ 505n {vdd} 1000n {vdd}) r=0\n" in text
+    assert "{vdd*0." not in text
+    assert ".include benches/clock_edges.sp" not in text
     assert "tran 10n 45u 0 100n" in text
     assert "set xtrtol=7" in text
     assert "meas tran supply" not in text
-    assert text.count("vclk") == 1
+    assert text.count(".subckt clock_edges") == 1
 
 
-def test_segmented_variant_has_all_segments():
-    text = window.variant(DECK, "segmented", "20n")
+def test_segmented_variant_keeps_every_segment_and_corner():
+    text = window.variant(DECK, CLOCK, "segmented", "20n")
+    assert "0.5n {vdd*0.9} 1n {vdd*0.8} 5n {0}" in text
     assert "500.5n {vdd*0.1}" in text
     assert "504.5n {vdd*0.9}" in text
+    assert "22n {0} 26n {0}" in text
     assert "tran 10n 45u 0 20n" in text
 
 
-def test_deck_without_clock_fails():
+def test_deck_without_clock_include_fails():
     with pytest.raises(WindowError):
-        window.variant(DECK.replace("vclk clk_src", "vclock clk_src"), "ramp", "20n")
+        window.variant(DECK.replace(".include benches/clock_edges.sp", ""), CLOCK, "ramp", "20n")
+
+
+def test_clock_without_subcircuit_or_segments_fails():
+    with pytest.raises(WindowError):
+        window.variant(DECK, CLOCK.replace(".subckt", "*subckt"), "segmented", "20n")
+    with pytest.raises(WindowError):
+        window.variant(DECK, window.clock_text(CLOCK, "ramp"), "ramp", "20n")
 
 
 def test_deck_without_control_fails():
     with pytest.raises(WindowError):
-        window.variant(DECK.replace(".control", "*control"), "ramp", "20n")
+        window.variant(DECK.replace(".control", "*control"), CLOCK, "ramp", "20n")
 
 
 def test_unknown_edges_fail():
     with pytest.raises(WindowError):
-        window.variant(DECK, "square", "20n")
+        window.variant(DECK, CLOCK, "square", "20n")
 
 
 def test_figures_known_answer(tmp_path):

@@ -9,15 +9,9 @@ import sys
 
 WINDOW = "45u"
 STEPS = ("20n", "50n", "100n")
-PERIOD_EDGES = {
-    "ramp": "pwl(0 {vdd} 5n 0 500n 0 505n {vdd} 1000n {vdd}) r=0",
-    "segmented": (
-        "pwl(0 {vdd} 0.5n {vdd*0.9} 1n {vdd*0.8} 1.5n {vdd*0.7} 2n {vdd*0.6} 2.5n {vdd*0.5}\n"
-        "+ 3n {vdd*0.4} 3.5n {vdd*0.3} 4n {vdd*0.2} 4.5n {vdd*0.1} 5n {0} 500n {0} 500.5n {vdd*0.1}\n"
-        "+ 501n {vdd*0.2} 501.5n {vdd*0.3} 502n {vdd*0.4} 502.5n {vdd*0.5} 503n {vdd*0.6} 503.5n {vdd*0.7}\n"
-        "+ 504n {vdd*0.8} 504.5n {vdd*0.9} 505n {vdd} 1000n {vdd}) r=0"
-    ),
-}
+EDGES = ("ramp", "segmented")
+CLOCK_INCLUDE = ".include benches/clock_edges.sp"
+SEGMENT_POINT = re.compile(r"\s\S+\s\{vdd\*0\.\d\}")
 FIGURES = {
     "accepted": r"Accepted timepoints\s*=\s*(\d+)",
     "rejected": r"Rejected timepoints\s*=\s*(\d+)",
@@ -30,22 +24,29 @@ class WindowError(Exception):
     pass
 
 
-def clock_source(deck):
-    """The clock source statement of a deck, with its continuation lines and the comment above it."""
-    match = re.search(r"(?:^\*[^\n]*\n)*^vclk\s+clk_src\s+0\s+.*?\n(?=[^+])", deck, re.M | re.S)
-    if not match:
-        raise WindowError("no vclk clk_src source in the deck")
-    return match.group(0)
-
-
-def variant(deck, edges, step):
-    """A copy of the deck that runs the window with the given clock edges and largest step."""
-    if edges not in PERIOD_EDGES:
+def clock_text(clock, edges):
+    """The clock subcircuit for the given edges: segmented as drawn, or each edge one ramp."""
+    if edges not in EDGES:
         raise WindowError(f"unknown clock edges {edges!r}")
+    if ".subckt clock_edges" not in clock:
+        raise WindowError("no clock_edges subcircuit in the clock file")
+    if edges == "segmented":
+        return clock
+    ramp, count = SEGMENT_POINT.subn("", clock)
+    if count == 0:
+        raise WindowError("no segmented edge in the clock file")
+    return f"* each edge one ramp\n{ramp}"
+
+
+def variant(deck, clock, edges, step):
+    """A copy of the deck that runs the window with the given clock edges and largest step."""
+    text = clock_text(clock, edges)
     lines = deck.splitlines(keepends=True)
     title = f"window {edges} {step}: {lines[0].strip()}\n"
     body = "".join(lines[1:])
-    body = body.replace(clock_source(body), f"* {edges} clock edges\nvclk clk_src 0 {PERIOD_EDGES[edges]}\n")
+    if not re.search(rf"^{re.escape(CLOCK_INCLUDE)}\s*$", body, re.M):
+        raise WindowError(f"the deck has no line {CLOCK_INCLUDE}")
+    body = re.sub(rf"^{re.escape(CLOCK_INCLUDE)}\s*$", lambda _: text.rstrip("\n"), body, flags=re.M)
 
     control = re.search(r"^\.control\n.*?^\.endc\n", body, re.M | re.S)
     if not control:
@@ -107,20 +108,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=pathlib.Path)
     parser.add_argument("out", type=pathlib.Path)
+    parser.add_argument("--clock", type=pathlib.Path, default=pathlib.Path("benches/clock_edges.sp"))
     parser.add_argument("--config", default="signoff/halfcyclechopadc.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cores", default="3")
     args = parser.parse_args(argv)
 
     deck = args.deck.read_text()
+    clock = args.clock.read_text()
     args.out.mkdir(parents=True, exist_ok=True)
     names = []
     config = [f'include = "{args.config}"', ""]
-    for edges in PERIOD_EDGES:
+    for edges in EDGES:
         for step in STEPS:
             name = f"window_{edges}_{step}"
             path = args.out / f"{name}.sp"
-            path.write_text(variant(deck, edges, step))
+            path.write_text(variant(deck, clock, edges, step))
             config += ["[[bench]]", f'name = "{name}"', f'deck = "{path}"', ""]
             names.append(name)
     (args.out / "window.toml").write_text("\n".join(config))
