@@ -81,4 +81,11 @@ cw_set set vss 2f
 cw_reset reset vss 2f
 cw_q_n q_n vss 2f
 cw_minus minus vss 2f
+cw_select_foot select_foot vss 2f
+cw_q_stack1 q_stack1 vss 2f
+cw_q_stack2 q_stack2 vss 2f
+cw_qn_stack qn_stack vss 2f
+cw_minus_stack1 minus_stack1 vss 2f
+cw_minus_stack2 minus_stack2 vss 2f
+cw_dpb_stack_p dpb_stack_p vss 2f
 .ends comparator
