@@ -41,7 +41,7 @@ Setting                                        Value                            
 Constraints
 -----------
 
-``flow/sequencer.sdc`` constrains the 1 MHz clock ``clk`` (1000 ns period) with 0.2 ns of setup and 0.05 ns of hold uncertainty. The decision register samples ``y`` on the rising edge, and every other register changes on the falling edge. The inputs are driven by ``sg13g2_buf_4``, except ``y``, which comes from the comparator's output stage and is driven by ``sg13g2_buf_1``. The controls of the analog blocks are loaded with 15 fF (the input of ``sg13g2_buf_2`` and the wiring to it), and ``dout`` and ``drdy`` with 20 fF.
+``flow/sequencer.sdc`` constrains the 1 MHz clock ``clk`` (1000 ns period) with 0.2 ns of setup and 0.05 ns of hold uncertainty. The decision register samples ``y`` and the ``dac_force`` register changes on the rising edge, and every other register changes on the falling edge. The inputs are driven by ``sg13g2_buf_4``, except ``y``, which comes from the comparator's output stage and is driven by ``sg13g2_buf_1``. The controls of the analog blocks are loaded with 15 fF (the input of ``sg13g2_buf_2`` and the wiring to it), and ``dout`` and ``drdy`` with 20 fF.
 
 ================================  ==============================  ==============  ===========================================================================================
 Port                              Constraint                      Reference edge  Reason
@@ -49,11 +49,12 @@ Port                              Constraint                      Reference edge
 ``y``                             input 560 ns max, 2 ns min      rising          valid from 60 ns after the falling edge that starts phi1 until just after the sampling edge
 ``st``                            input 100 ns max, 5 ns min      rising          driven by the host's logic on the rising edge
 ``en``, ``rst_n``                 max delay 20 ns, no hold check  none            asynchronous, they reach only the clear of the two-stage synchroniser
-``rst``, ``chop``, ``dac_force``  output 995 ns max, 0 ns min     falling         valid within 5 ns of the falling edge, ahead of the early phi1 edge
+``rst``, ``chop``                 output 995 ns max, 0 ns min     falling         valid within 5 ns of the falling edge, ahead of the early phi1 edge
+``dac_force``                     output 995 ns max, 0 ns min     rising          valid within 5 ns of the rising edge, ahead of p2d
 ``dout``, ``drdy``                output 50 ns max, -5 ns min     rising          read by the host on the rising edge
 ================================  ==============================  ==============  ===========================================================================================
 
-``rst``, ``chop`` and ``dac_force`` gate the phases in the clock generator and the comparator, and the early phi1 edge comes at least one non-overlap gap (5 ns at the least) after the falling clock edge. A 5 % derate is set on cell and net delays, early (0.95) and late (1.05), and holds at both corners. The only exceptions are the bounded delay and the removed hold check of ``en`` and ``rst_n``.
+``rst`` and ``chop`` gate the phases in the clock generator, and the early phi1 edge comes at least one non-overlap gap (5 ns at the least) after the falling clock edge. ``dac_force`` reaches only the comparator's DAC select gates, which p2d holds open until 10.6 to 19.5 ns after the falling edge, so it changes on the rising edge, and p2d rises 30 to 50 ns after that edge. A 5 % derate is set on cell and net delays, early (0.95) and late (1.05), and holds at both corners. The only exceptions are the bounded delay and the removed hold check of ``en`` and ``rst_n``.
 
 Results
 -------

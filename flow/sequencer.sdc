@@ -33,11 +33,18 @@ set_max_delay 20 -ignore_clock_latency -from [get_ports {en rst_n}]
 set_false_path -hold -from [get_ports {en rst_n}]
 
 # controls of the analog blocks
-# rst, chop and dac_force gate the phases in the clock generator and the
-# comparator, so they must settle ahead of the early phi1 edge, which comes at
-# least one 5 ns non-overlap gap after the falling edge
-set_output_delay -max [expr {$clk_period - 5}] -clock clk -clock_fall [get_ports {rst chop dac_force}]
-set_output_delay -min 0 -clock clk -clock_fall [get_ports {rst chop dac_force}]
+# rst and chop gate the phases in the clock generator, so they must settle ahead
+# of the early phi1 edge, which comes at least one 5 ns non-overlap gap after
+# the falling edge
+set_output_delay -max [expr {$clk_period - 5}] -clock clk -clock_fall [get_ports {rst chop}]
+set_output_delay -min 0 -clock clk -clock_fall [get_ports {rst chop}]
+
+# dac_force reaches the dac selects, which p2d holds open until up to 20 ns
+# after the falling edge, so it moves on the rising edge instead. p2d rises at
+# least 30 ns after that edge, and the same 5 ns budget leaves the rest for the
+# select gates.
+set_output_delay -max [expr {$clk_period - 5}] -clock clk [get_ports dac_force]
+set_output_delay -min 0 -clock clk [get_ports dac_force]
 
 # word and ready strobe, read by the host on the rising edge
 set_output_delay -max 50 -clock clk [get_ports {dout[*] drdy}]

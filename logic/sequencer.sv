@@ -82,7 +82,6 @@ module sequencer (
             sum_second <= '0;
             result_a   <= '0;
             rst        <= 1'b1;
-            dac_force  <= 1'b1;
             chop       <= 1'b0;
             dout       <= '0;
             drdy       <= 1'b0;
@@ -106,7 +105,6 @@ module sequencer (
                         sum_first  <= '0;
                         sum_second <= '0;
                         rst        <= 1'b1;
-                        dac_force  <= 1'b1;
                         if (phase == HALF_A) begin
                             phase    <= HALF_B;
                             chop     <= 1'b1;
@@ -123,13 +121,22 @@ module sequencer (
                         sum_first  <= sum_first_next;
                         sum_second <= sum_second_next;
                         rst        <= 1'b0;
-                        dac_force  <= 1'b0;
                     end
                 end
 
                 default: phase <= WAKE;
             endcase
         end
+    end
+
+    // dac force, high through the wake-up and cycle 0 of each half
+    // The comparator gates its selects with p2d, which stays high for up to 20 ns after the
+    // falling edge, so force moves on the rising edge, where p2d is low for at least 30 ns.
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n)
+            dac_force <= 1'b1;
+        else
+            dac_force <= (phase == WAKE) || (count == 10'd0);
     end
 
 endmodule

@@ -56,6 +56,18 @@ module reset_tb;
     always @(posedge drdy)
         drdy_edges++;
 
+    // force must stay high while the sequencer is cleared, since the comparator relies on it
+    int cleared = 0;
+    int force_low = 0;
+
+    always #50 begin
+        if (monitor && !(en && rst_n)) begin
+            cleared++;
+            if (dac_force !== 1'b1)
+                force_low++;
+        end
+    end
+
     task automatic watch(input time length, input string what);
         samples = 0;
         unknown = 0;
@@ -84,6 +96,8 @@ module reset_tb;
         // EN low with the clock running, then a long conversion
         en = 1'b0;
         watch(10_000, "EN low");
+        check(cleared > 0 && force_low == 0,
+              $sformatf("force low in %0d of %0d samples with rst_n or EN low", force_low, cleared));
         en = 1'b1;
         st = 1'b0;
         drdy_edges = 0;

@@ -119,12 +119,43 @@ module sequencer_tb;
                 expected_chop = position >= conversion_m;
                 expected_drdy = position == 0 && n > WAKE_CYCLES;
             end
-            if (rst !== expected_rst || dac_force !== expected_rst || chop !== expected_chop || drdy !== expected_drdy) begin
+            if (rst !== expected_rst || chop !== expected_chop || drdy !== expected_drdy) begin
                 if (schedule_errors < 5)
-                    $display("schedule at cycle %0d: rst %b force %b chop %b drdy %b, expected %b %b %b %b",
-                             n, rst, dac_force, chop, drdy, expected_rst, expected_rst, expected_chop, expected_drdy);
+                    $display("schedule at cycle %0d: rst %b chop %b drdy %b, expected %b %b %b",
+                             n, rst, chop, drdy, expected_rst, expected_chop, expected_drdy);
                 schedule_errors++;
             end
+        end
+    end
+
+    // force follows rst, but from the rising edge of the same cycle
+    always @(posedge clk) begin
+        bit expected_force;
+        #2;
+        if (n >= 0) begin
+            expected_force = n < WAKE_CYCLES || ((n - conversion_start) % conversion_m) == 0;
+            if (dac_force !== expected_force) begin
+                if (schedule_errors < 5)
+                    $display("schedule at cycle %0d: force %b in phi2, expected %b", n, dac_force, expected_force);
+                schedule_errors++;
+            end
+        end
+    end
+
+    // force may move only on a rising edge, or to its reset level while the sequencer is cleared
+    // The initial values settle at time 0, which is not an edge of the logic.
+    realtime last_rise = -1.0;
+    int      force_edges = 0;
+
+    always @(posedge clk)
+        last_rise = $realtime;
+
+    always @(dac_force) begin
+        force_edges++;
+        if ($realtime > 0 && !(dac_force === 1'b1 && !(en && rst_n)) && $realtime != last_rise) begin
+            if (schedule_errors < 5)
+                $display("force moved to %b at %0t ns, away from a rising edge", dac_force, $realtime);
+            schedule_errors++;
         end
     end
 
@@ -264,6 +295,7 @@ module sequencer_tb;
         wait_word(0.0);
         check_schedule("rst_n during a conversion");
 
+        check(force_edges >= 3 * words, $sformatf("force moved %0d times in %0d words", force_edges, words));
         check(result_a_seen >= 18 && result_b_seen >= 18 && words >= 18,
               $sformatf("%0d RA, %0d RB, %0d words checked", result_a_seen, result_b_seen, words));
         $display("worst word error %.3f of a quantization step", worst_error);
