@@ -32,8 +32,10 @@ rinn inn_source inn 1k
 xcinp inp 0 cap_cmim w=25.8u l=25.8u
 xcinn inn 0 cap_cmim w=25.8u l=25.8u
 
-* force in cycle 6, from the sequencer through its buffer
-vforce force_source 0 pulse(0 {vdd} 6.002u 1n 1n 1u 20u)
+* force for phase 2 of cycle 6, from the sequencer through its buffer
+* the sequencer moves it 4 ns after the rising clock edge, which ends p1e here, so it changes
+* 26 ns before p2d rises, while clockgen's p2d rises 30 to 50 ns after that edge
+vforce force_source 0 pulse(0 {vdd} 6.494u 1n 1n 1u 20u)
 rforce force_source force_in 1k
 xbuf_force force force_in vddd 0 sg13g2_buf_2
 

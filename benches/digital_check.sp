@@ -52,7 +52,7 @@ cload_drdy drdy 0 20f
 
 .control
 set num_threads=1
-save v(en) v(rst) v(chop) v(drdy)
+save v(clk) v(en) v(rst) v(chop) v(force) v(drdy)
 + v(dout19) v(dout18) v(dout17) v(dout16) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 100n 170u
@@ -78,6 +78,30 @@ let high = v(drdy) gt half
 let rising = enabled * (high[1,last] gt high[0,last - 1])
 let drdy_edges = mean(rising) * length(rising)
 
+* force edges after enable, each within 10 ns after a rising clk edge
+let high = v(force) gt half
+let changes = abs(high[1,last] - high[0,last - 1])
+let crossings = mean(changes) * length(changes)
+let force_edges = 0
+let force_off_rising = 0
+let crossing = 1
+while crossing le crossings
+  let edge = -1
+  meas tran edge when v(force)=$&half cross=$&crossing
+  if edge gt t_en
+    let force_edges = force_edges + 1
+    let earlier = edge - 10n
+    let clock_now = -1
+    let clock_before = -1
+    meas tran clock_now find v(clk) at=$&edge
+    meas tran clock_before find v(clk) at=$&earlier
+    if clock_now lt half | clock_before gt half
+      let force_off_rising = force_off_rising + 1
+    end
+  end
+  let crossing = crossing + 1
+end
+
 * first word, averaged over the cycle in which drdy is high
 let window = (time gt t_drdy + 0.2e-6) * (time lt t_drdy + 0.8e-6)
 let points = mean(window) * length(window)
@@ -94,6 +118,6 @@ if word ge 524288
   let word = word - 1048576
 end
 
-print rst_edges chop_edges drdy_edges first_word_cycles word
+print rst_edges chop_edges drdy_edges force_edges force_off_rising first_word_cycles word
 .endc
 .end
