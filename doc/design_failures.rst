@@ -90,6 +90,9 @@ Time reversal in the Icarus co-simulation
 Outputs driven by kit cells for every pin
    Twenty-one output buffers added 84 devices to every Newton step of a conversion and doubled its CPU time. Only ``rst``, ``chop`` and ``force``, which drive analog blocks, go through kit cells; ``dout`` and ``drdy`` leave the logic straight from the bridges.
 
+DAC select changed inside the delayed phase 2
+   The sequencer changed ``dac_force`` on the falling clock edge. p2e ends there at once, but p2d, which gates the comparator's DAC selects, stays high for another 10.6 to 19.5 ns. Whenever the decision held in ``y`` was 0, the select flipped between +1 and -1 inside that tail, at the end of cycle 0 of a half and, after a last decision of 0, at the start of the next half. The DAC plate of Cs1 then stepped by Vref while the bottom plates floated. ``select_hold`` on commit 4c8354d (``signoff sim`` on a copy with the bench added, extracted first integrator) read the lowest floating bottom plate at -306, -310 and -280 mV at tt, slow and fast, with 4, 6 and 4 select edges inside p2d. Below ground the off bottom-plate switch to the summing node conducts and takes charge from it, and since the error depends on the previous half's state, chopping does not cancel it. ``dac_force`` now changes on the rising edge, where p2d has long ended and rises again 30 to 50 ns later. On commit 466f40e the bench reads +248, +256 and +238 mV with no select edge inside p2d.
+
 Reset test that failed on known outputs
    Icarus 13 reports ``$isunknown`` of a concatenation as 1 even when every bit is known. The outputs are gathered into one vector before the test.
 

@@ -117,3 +117,8 @@ The plan was reviewed before design work by working concrete cases through it: h
      - a model parameter not taken from the circuit
      - Every parameter is read with no default and a missing one stops the model. a1 and the output load come from ``int1_sc_ratio`` on the extracted network, c2, d2 and Cs2 from ``int2_sc_ratio``, the phi2 window from ``clockgen_check`` and the residues from ``int1_step``, each at the corner and seed, and the decks that ``model/params.py`` ran as Python strings are plain decks in ``benches/``.
      - ``tests/test_model_params.py``: a parameter file without a residue, an injection figure, the phi2 window or a1 stops the model; ``model_sndr`` prints the measured a1, c2, d2, phi2 window, slew load and residues.
+   * - 23
+     - The sequencer changed ``dac_force`` on the falling edge, inside the 10.6 to 19.5 ns for which p2d still holds the DAC switches closed. When ``y`` differed from the forced +1, the select flipped there and stepped the DAC plate of Cs1 by Vref while its bottom plates floated, taking them to about -0.3 V, where the off bottom-plate switch draws charge from the summing node. The error depends on the previous half's state, so CHSL does not cancel it.
+     - an error that no row sees
+     - ``dac_force`` changes on the rising edge, high through the wake-up and cycle 0 of each half, and its output delay is taken from that edge.
+     - ``select_hold`` at -0.46 V reads the lowest floating bottom plate of Cs1 over the first cycles of both halves (row ``select_hold``, at least 0 mV) and counts select edges inside p2d: -306, -310 and -280 mV with 4, 6 and 4 edges at tt, slow and fast on commit 4c8354d with the bench added, and +248, +256 and +238 mV with none on commit 466f40e (``signoff sim``, extracted first integrator). ``tests/logic/sequencer_tb.sv`` fails a force edge away from a rising edge, and ``digital_check`` counts them.

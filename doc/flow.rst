@@ -77,7 +77,9 @@ wall time                           4.0 minutes (3.6 with ``make flow``)
 CPU time                            5.8 minutes (5.1 with ``make flow``)
 ==================================  ===================================
 
-The worst setup path at both corners runs from the ``dac_force`` register to its output against the 5 ns budget, and the worst hold path is a ``dout`` register through its own load multiplexer. The other path groups have 19 to 499 ns of setup slack at 1 MHz. A second run through ``make flow`` gave the same figures. Synthesis gives 977 cells and 13,188 um2, and the tree and timing repair add 26 clock buffers, 95 clock inverters and 99 repair buffers. Detailed routing takes 3 minutes of the run and ends after 16 iterations with no violation and 24,017 um of wire. Two Metal3 spacing violations between ``VDD`` and ``clk`` at the core edge remain until the last iteration. ``rst`` and ``dac_force`` always hold the same value, so synthesis keeps one register for both, and one net drives both output buffers.
+In that run the worst setup path at both corners ran from the register that ``rst`` and ``dac_force`` then shared to its outputs against the 5 ns budget, and the worst hold path is a ``dout`` register through its own load multiplexer. The other path groups have 19 to 499 ns of setup slack at 1 MHz. A second run through ``make flow`` gave the same figures. Synthesis gives 977 cells and 13,188 um2, and the tree and timing repair add 26 clock buffers, 95 clock inverters and 99 repair buffers. Detailed routing takes 3 minutes of the run and ends after 16 iterations with no violation and 24,017 um of wire. Two Metal3 spacing violations between ``VDD`` and ``clk`` at the core edge remain until the last iteration.
+
+``dac_force`` now changes on the rising edge and has a register of its own. ``sh flow/run.sh`` on commit 8a98739 gives no routing violation, 3.720 and 4.348 ns of setup slack and 0.364 and 0.123 ns of hold slack at slow and fast. The worst setup path then runs from the ``rst`` register to its output, and the worst hold path is again a ``dout`` register.
 
 Running
 -------
