@@ -19,9 +19,9 @@ rrefp refp_src refp 1k
 vrefn refn_src 0 0.3
 rrefn refn_src refn 1k
 
-* -0.46 v leaves the second integrator 47 to 94 mV below the comparator threshold at the end
-* of half a in the ideal loop (a1 and c2 within 2 %, 10 mV of offset), so the decision of
-* cycle 0 of half b is y = 0 and the forced +1 gives way to a -1 select after that cycle
+* -0.46 v ends half a on y = 0, so force turns a -1 select into +1 at the start of half b.
+* the wake-up's forced +1 leaves the decision of cycle 0 of half a at y = 0 for any input, so
+* force turns +1 into -1 at the end of that cycle.
 vinp inp_src 0 0.37
 rinp inp_src inp 1k
 vinn inn_src 0 0.83
