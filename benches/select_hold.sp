@@ -20,8 +20,8 @@ vrefn refn_src 0 0.3
 rrefn refn_src refn 1k
 
 * -0.46 v ends half a on y = 0, so force turns a -1 select into +1 at the start of half b.
-* the wake-up's forced +1 leaves the decision of cycle 0 of half a at y = 0 for any input, so
-* force turns +1 into -1 at the end of that cycle.
+* the wake-up's forced +1 leaves the second integrator below the threshold, so the decision of
+* cycle 0 of half a is y = 0 and force turns +1 into -1 at the end of that cycle.
 vinp inp_src 0 0.37
 rinp inp_src inp 1k
 vinn inn_src 0 0.83

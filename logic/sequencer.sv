@@ -131,7 +131,7 @@ module sequencer (
 
     // dac force, high through the wake-up and cycle 0 of each half
     // The comparator gates its selects with p2d, which stays high for up to 20 ns after the
-    // falling edge, so force moves on the rising edge, where p2d is low for at least 30 ns.
+    // falling edge, so force moves on the rising edge, at least 30 ns before p2d rises.
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n)
             dac_force <= 1'b1;
