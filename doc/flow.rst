@@ -41,7 +41,7 @@ Setting                                        Value                            
 Constraints
 -----------
 
-``flow/sequencer.sdc`` constrains the 1 MHz clock ``clk`` (1000 ns period) with 0.2 ns of setup and 0.05 ns of hold uncertainty. The decision register samples ``y`` on the rising edge, and every other register changes on the falling edge. The inputs are driven by ``sg13g2_buf_4``, except ``y``, which comes from the comparator's output stage and is driven by ``sg13g2_buf_1``. The controls of the analog blocks are loaded with 15 fF (the input of ``sg13g2_buf_2`` and the wiring to it), and ``dout`` and ``drdy`` with 20 fF.
+``flow/sequencer.sdc`` constrains the 1 MHz clock ``clk`` (1000 ns period) with 0.2 ns of setup and 0.05 ns of hold uncertainty. The decision register samples ``y`` and the ``dac_force`` register changes on the rising edge, and every other register changes on the falling edge. The inputs are driven by ``sg13g2_buf_4``, except ``y``, which comes from the comparator's output stage and is driven by ``sg13g2_buf_1``. The controls of the analog blocks are loaded with 15 fF (the input of ``sg13g2_buf_2`` and the wiring to it), and ``dout`` and ``drdy`` with 20 fF.
 
 ================================  ==============================  ==============  ===========================================================================================
 Port                              Constraint                      Reference edge  Reason
@@ -49,11 +49,12 @@ Port                              Constraint                      Reference edge
 ``y``                             input 560 ns max, 2 ns min      rising          valid from 60 ns after the falling edge that starts phi1 until just after the sampling edge
 ``st``                            input 100 ns max, 5 ns min      rising          driven by the host's logic on the rising edge
 ``en``, ``rst_n``                 max delay 20 ns, no hold check  none            asynchronous, they reach only the clear of the two-stage synchroniser
-``rst``, ``chop``, ``dac_force``  output 995 ns max, 0 ns min     falling         valid within 5 ns of the falling edge, ahead of the early phi1 edge
+``rst``, ``chop``                 output 995 ns max, 0 ns min     falling         valid within 5 ns of the falling edge, ahead of the early phi1 edge
+``dac_force``                     output 995 ns max, 0 ns min     rising          valid within 5 ns of the rising edge, ahead of p2d
 ``dout``, ``drdy``                output 50 ns max, -5 ns min     rising          read by the host on the rising edge
 ================================  ==============================  ==============  ===========================================================================================
 
-``rst``, ``chop`` and ``dac_force`` gate the phases in the clock generator and the comparator, and the early phi1 edge comes at least one non-overlap gap (5 ns at the least) after the falling clock edge. A 5 % derate is set on cell and net delays, early (0.95) and late (1.05), and holds at both corners. The only exceptions are the bounded delay and the removed hold check of ``en`` and ``rst_n``.
+``rst`` and ``chop`` gate the phases in the clock generator, and the early phi1 edge comes at least one non-overlap gap (5 ns at the least) after the falling clock edge. ``dac_force`` reaches only the comparator's DAC select gates, which p2d holds open until 10.6 to 19.5 ns after the falling edge, so it changes on the rising edge, and p2d rises 30 to 50 ns after that edge. A 5 % derate is set on cell and net delays, early (0.95) and late (1.05), and holds at both corners. The only exceptions are the bounded delay and the removed hold check of ``en`` and ``rst_n``.
 
 Results
 -------
@@ -76,7 +77,9 @@ wall time                           4.0 minutes (3.6 with ``make flow``)
 CPU time                            5.8 minutes (5.1 with ``make flow``)
 ==================================  ===================================
 
-The worst setup path at both corners runs from the ``dac_force`` register to its output against the 5 ns budget, and the worst hold path is a ``dout`` register through its own load multiplexer. The other path groups have 19 to 499 ns of setup slack at 1 MHz. A second run through ``make flow`` gave the same figures. Synthesis gives 977 cells and 13,188 um2, and the tree and timing repair add 26 clock buffers, 95 clock inverters and 99 repair buffers. Detailed routing takes 3 minutes of the run and ends after 16 iterations with no violation and 24,017 um of wire. Two Metal3 spacing violations between ``VDD`` and ``clk`` at the core edge remain until the last iteration. ``rst`` and ``dac_force`` always hold the same value, so synthesis keeps one register for both, and one net drives both output buffers.
+In that run the worst setup path at both corners ran from the register that ``rst`` and ``dac_force`` then shared to its outputs against the 5 ns budget, and the worst hold path is a ``dout`` register through its own load multiplexer. The other path groups have 19 to 499 ns of setup slack at 1 MHz. A second run through ``make flow`` gave the same figures. Synthesis gives 977 cells and 13,188 um2, and the tree and timing repair add 26 clock buffers, 95 clock inverters and 99 repair buffers. Detailed routing takes 3 minutes of the run and ends after 16 iterations with no violation and 24,017 um of wire. Two Metal3 spacing violations between ``VDD`` and ``clk`` at the core edge remain until the last iteration.
+
+``dac_force`` now changes on the rising edge and has a register of its own. ``sh flow/run.sh`` on commit 8a98739 gives no routing violation, 3.720 and 4.348 ns of setup slack and 0.364 and 0.123 ns of hold slack at slow and fast. The worst setup path then runs from the ``rst`` register to its output, and the worst hold path is again a ``dout`` register.
 
 Running
 -------
