@@ -101,7 +101,12 @@ sequencer routing violations                               0                 0  
 sequencer worst slack, slow and fast Liberty, 5 % derate   at least 0 ns     0.123                      L
 =========================================================  ================  =======  =======  =======  ====
 
-The stretch rows are 82 dB of SNDR and a 10 us wake-up, both met at every corner. The first OTA's input pair is 40/2 um a side and its sinks 18/4 um, which halves the flicker noise left after chopping to 265 to 311 nV/rtHz at 1 kHz (a ``.noise`` fit, an estimate). The self-test conversion at slow stops on a time step in ngspice 43 ns after a falling clock edge since the CMFB replicas were added, and stands in ``signoff/pending``. The offset rows of the first OTA, the comparator and the injection feed the model's offset row at the same seeds.
+The stretch rows are 82 dB of SNDR and a 10 us wake-up, both met at every corner. The first OTA's input pair is 40/2 um a side and its sinks 18/4 um, which halves the flicker noise left after chopping to 265 to 311 nV/rtHz at 1 kHz (a ``.noise`` fit, an estimate). The offset rows of the first OTA, the comparator and the injection feed the model's offset row at the same seeds.
+
+Simulating the converter
+------------------------
+
+A transient run of the whole converter in ngspice with the kit's PSP models needs three things that the project's benches provide. The clock must reach CLK with 5 ns edges built from short linear segments, so that no time step crosses the pin's threshold in one go. The step must be held to about 4 ns while the comparator decides, which happens 29 to 50 ns after each falling CLK edge over the corners, and the benches do this with flat PWL corners every 4 ns from 22 to 58 ns after the edge (``benches/clock_edges.sp``). Without them a step of 7 ns or more across the decision can leave a Newton iterate from which the PSP devices return NaN, and ngspice then stops with "timestep too small". Last, the options ``method=gear reltol=1e-4`` apply, with ngspice's default charge tolerance: ``chgtol=1e-13`` completes faster but gives wrong decisions.
 
 Curves
 ------

@@ -151,7 +151,7 @@ Converter runs that stop with single-ramp clock edges or long steps
    A 45-cycle window of ``conv_selftest`` (``make window``) stops with "timestep too small, cause unrecorded" on the first corner of a falling clock edge after a run of largest steps: on the netlists of commit 96ec1e6 at tt (extracted first integrator), the single-ramp variant at 100 ns stops at 40.5015 us, 1.5 ns into a rising edge, and the segmented variant at 50 ns at 34.000 us, on a falling corner; earlier netlists stopped the single-ramp variants at 50 and 100 ns at 43.000 and 31.000 us, and an earlier recorded run stopped the segmented 100 ns variant at 38.000 us and the single-ramp 20 ns variant 1.3 to 2.2 ns into an edge. Single ramps also stopped ``conv_full`` at tt, ``conv_selftest`` at fast and ``wakeup`` at slow. At the 31.000 us stop every attempt from the first step after the corner down to the smallest step runs to the 101st iteration, the Newton iterates after the corner are not a number (ngspice names no node for a NaN, hence "cause unrecorded"), and the last accepted point is finite everywhere. Halting the run on the corner and then holding the clock, changing the 1 kohm pin resistor to 10 ohm, 100 ohm or 1.1 kohm, or the 2 fF at ``request1`` to 2.2 fF, lets it pass, while 11 fF in place of 10 fF on DRDY does not, so the NaN comes from the clock gate at the pin; a 50 ohm pin resistor from the start moves the stop to 36.000 us in another variant. A 2 ns d_cosim delay, a 1 ps sequencer precision, up to 200 fF on CLK, itl4 (which ngspice raises to 100 anyway), KLU, a 50 ohm pin resistor and a 10 fF wire estimate at CLK did not remove the stops (``doc/transient_window.rst``). The device in the gate that first produces the NaN is not found, so every bench keeps the ten-segment edges and a 20 ns largest step.
 
 Self-test conversion stopped at slow after the CMFB replicas
-   With both CMFB loops refreshed from the OTA replicas, ``conv_selftest`` at slow stops with "timestep too small, cause unrecorded" 43 ns after a falling clock edge, at 14.0427 us in the clean-clone CI run of commit ce50619, while tt and fast convert as before (-0.134 % of Vref). Five changes to the replicas, each in a copy of the project through ``signoff sim`` at slow, moved the stop without removing it: the ota1 replica's level capacitor at 24 um in place of 25.8 um (7.0437 us), its booster gate load at 2.4 um in place of 2 um (13.0434 us), 10 kohm of rppd between each replica and its refresh switches (22.0433 us), the five-MOS replicas with their level capacitors (79.0433 us) and without them (52.0438 us). With the committed replicas, a largest step of 8, 10 and 12 ns in place of 20 ns stopped the run at the same place in other cycles, while 5 and 15 ns completed it. Every stop falls at the start of phase 1, where a failed Newton attempt leaves an iterate that the PSP devices cannot evaluate and every later attempt starts from it (``doc/transient_window.rst``), and the row stands in ``signoff/pending``.
+   With both CMFB loops refreshed from the OTA replicas, ``conv_selftest`` at slow stops with "timestep too small, cause unrecorded" 43 ns after a falling clock edge, at 14.0427 us in the clean-clone CI run of commit ce50619, while tt and fast convert as before (-0.134 % of Vref). Five changes to the replicas, each in a copy of the project through ``signoff sim`` at slow, moved the stop without removing it: the ota1 replica's level capacitor at 24 um in place of 25.8 um (7.0437 us), its booster gate load at 2.4 um in place of 2 um (13.0434 us), 10 kohm of rppd between each replica and its refresh switches (22.0433 us), the five-MOS replicas with their level capacitors (79.0433 us) and without them (52.0438 us). With the committed replicas, a largest step of 8, 10 and 12 ns in place of 20 ns stopped the run at the same place in other cycles, while 5 and 15 ns completed it. Every stop falls at the start of phase 1, where a failed Newton attempt leaves an iterate that the PSP devices cannot evaluate and every later attempt starts from it (``doc/transient_window.rst``). ngspice stepped 7.2 ns across the rise of p1e, in which the StrongARM makes its whole decision, and the latch's 2 fF nodes threw the iterate to 16 V and on to 300 V. The clock source of every converter bench (``benches/clock_edges.sp``) now has flat corners every 4 ns from 22 to 58 ns after each falling edge, which caps the step across the decision. ``clockgen_check`` puts p1e at half the supply 29 to 50 ns after the start of the falling edge over the three corners and the four crossings. With the flat corners and the comparator's wire estimates, ``conv_selftest`` gives 412 and -248 at tt, slow and fast, and ``conv_edge`` 784 and -784 at tt and slow and 784 and -786 at fast (``signoff sim ... conv_selftest conv_edge --corner tt,slow,fast`` on commit 0827249).
 
 Cheaper clock delay chains that overlapped the phases
    Two-stage delay chains loaded with MIM capacitors cut ``clockgen`` from 92 to 76 MOS with gaps of 7.6, 10.3 and 6.2 ns at tt, slow and fast, but p1d and p2d both rose to about 0.75 V at wake-up at slow, because the phase drivers are powered while the delay nodes still charge. A version with one MIM a chain gave a 3.8 ns gap at fast. Both were withdrawn, and the conversion cost stays at 3.36 CPU-seconds per cycle.
@@ -160,7 +160,7 @@ MIM delay loads that shortened the cold gap
    MIM capacitors of 6.0 x 6.0 um in place of the eight NMOS gate loads of the four-stage delay chains gave the old 7.51 ns gap at tt but 4.54 ns at ff, 1.32 V and -40 C, against 5.14 ns with the gate loads. A MIM capacitor does not speed up with the transistors, and bcs lowers it by 10 %, so the delay spreads further over corners. The capacitors are 6.8 x 6.8 um, which gives 5.38 ns at that crossing and 11.6 ns at slow (``clockgen_check``, ``signoff sim`` at tt, slow and fast and the crossing ``fast_cold_high``).
 
 Charge tolerance that stopped the full conversion
-   ``chgtol=1e-13`` with KLU cut the 45-cycle window from 521 to 311 accepted points and to 2.28 CPU-seconds a cycle, and ``conv_selftest`` kept its words. ``conv_full`` at tt with the same options (a copy of the deck through ``signoff sim``) stopped at 335.012 us, 12 ns after a falling clock corner, with "timestep too small, trouble with node en", and two of the six window variants stopped as well. The setting was withdrawn, and ``conv_full`` keeps ngspice's chgtol.
+   ``chgtol=1e-13`` with KLU cut the 45-cycle window from 521 to 311 accepted points and to 2.28 CPU-seconds a cycle, and ``conv_selftest`` kept its words. ``conv_full`` at tt with the same options (a copy of the deck through ``signoff sim``) stopped at 335.012 us, 12 ns after a falling clock corner, with "timestep too small, trouble with node en", and two of the six window variants stopped as well. The setting was withdrawn, and ``conv_full`` keeps ngspice's chgtol. With the decision's step capped by the flat clock corners the setting was tried again on ``conv_selftest`` at tt, slow and fast (commit 072faa4, a copy of the configuration with the options changed). With KLU it completed at every corner in 62 % of the time, but the words were 520 and -244 at tt (+10.8 % of Vref) and 444 and -310 at slow (-6.25 %) against 412 and -248, and the decisions read in phase 2 disagreed with the sequencer's count in 106 and 34 cycles. Without KLU it stopped at 103.015 us at tt and 6.523 us at slow, 15 to 23 ns after a falling edge. A charge floor of 1e-17 C a step is too coarse for the comparator's decision, and the benches keep ngspice's chgtol. KLU alone kept 412 and -248 at tt and slow.
 
 Delayed phases both high at wake-up at slow
    ``clockgen_check`` at slow reports one phase overlap with the earlier gate-loaded chains too, so the wake-up overlap that withdrew the two-stage chains is not theirs alone. At the EN edge (4.2556 us) p1d and p2d both stay above half the supply for 1.2 ns and reach 0.80 V with the gate loads, and for 1.0 ns and 0.77 V with the MIM loads (a copy of the bench that measures the overlap). No row judges it, and the cause was not looked into further.
