@@ -144,6 +144,15 @@ Benches and simulation
 No operating point for ``int1_step`` at two corner crossings
    At ss with either passive corner (1.2 V, 27 C) and at ff, 1.32 V, -40 C with the extracted first integrator, every operating-point method failed and left the nodes at nan, with EN high or low at the start. The nodes behind the power-down headers are held only by leakage in sleep. The bench sets ``.option rshunt=1e11``, which gives 100 Gohm from every node to ground, and then runs at every crossing (``doc/corner_crossings.rst``).
 
+Operating point reached only through the transient fallback
+   Every converter deck starts with EN low. ``conv_full``, ``conv_edge``, ``conv_selftest``, ``wakeup`` and ``active`` at tt, ``conv_selftest`` at slow and ``powerdown`` at slow (85 C) found no operating point by Newton, gmin or source stepping, and ngspice took the state that its transient operating point left (``Note: Transient op started`` in run.log), which leaves each node that only leakage holds wherever the ramp of the sources put it. The same decks at their other corners, and ``int1_step``, ``int1_injection`` and ``int1_residue`` (which set ``rshunt=1e11``) at every corner, converged by dynamic gmin stepping, all in copies of the decks cut to 5 ns at their rows' supply and temperature. ``ota1_loop`` and ``ota2_loop``, which start powered, converge the same way at every corner.
+
+   In all seven failing cases dynamic gmin stepping reached 1e-12 S and failed in its last solve, which drops the diagonal gmin. A build of the ``psp103-report`` kit with a 1.6 V bound shows no PSP terminal difference above 1.6 V in that solve (``wakeup`` at tt). The top plates of Cs1 (``tp`` and ``tn`` in ``int1_sc``) move from 0.493 to 0.614 V and then alternate between 0.6170 and 0.6173 V up to the iteration limit, a Newton cycle of 0.3 mV against a tolerance of 0.06 mV, which outlasts itl1 = 2000 and vntol = 1e-4. In power-down the chopper and DAC switches on these plates are held off with their gates beyond their sources, so the plates are held only by the overlap gate tunnelling and junction leakage of those switches, 0.07 to 0.6 pA a device, and by the 1 pS of ``rshunt=1e12``. In ``wakeup`` at tt a 1e14 ohm resistor from each of the two plates to ground removed the cycle, while 1 Gohm ties on the other plates of Cs1 and Ci1, both OTAs, ``int2_sc``, the replicas, the bias and the comparator tail did not.
+
+   Two 0.5/0.13 um NMOS from ``tp`` and ``tn`` to ``refn``, gated by ``enb`` like the ``cmc`` pull-down, removed the fallback from copies of all nine transient decks with the extracted network at tt, slow and fast, but not with the schematic network. There ``wakeup``, ``powerdown`` and ``active`` at slow fell back with them and not without them, the outputs of ``ota1`` jittered by 84 uV in the last solve against a tolerance of 12 uV, and ``active`` at slow then stopped with "timestep too small, cause unrecorded" at 3.338 us. The failure belongs to whichever leakage-held node of the sleeping first integrator settles worst in a given netlist, and a level for each of them in power-down would mean changes in the drawn ``ota1`` and ``int1_sc``.
+
+   The benches set ``gshunt=1e-12`` beside ``rshunt=1e12``. The last solve of the gmin stepping then keeps 1 pS on every matrix diagonal, which the 1e-12 S step had already shown to converge, and the solution stays the leakage balance that ``rshunt`` already sets, with 1 pS more to ground at each node. With it the nine short deck copies and both loop benches converge directly at tt, slow and fast, and so do the schematic copies of ``wakeup`` and ``powerdown`` at slow with the two switches. ``powerdown`` then reads 0.025, 0.0052 and 0.136 uA, 0.056, 0.040 and 0.084 nA from the sensor pins and 0.240, 0.029 and 1.116 nA from the references at tt, slow and fast, against 0.025, 0.0054 and 0.136 uA, 0.060, 0.036 and 0.087 nA and 0.239, 0.022 and 1.113 nA without it (slow from the fallback's state), The rows of ``wakeup``, ``active``, ``int1_step``, ``ota1_loop``, ``ota2_loop``, ``clockgen_check``, ``comparator_check`` and ``bias_start`` at tt, slow and fast keep their figures within the last digit, with two exceptions in ``wakeup``. At slow the first common mode reaches its 20 mV band one cycle later (7.78 against 6.78 us), and at fast the run completes in 9.78 us, where it had stopped with "timestep too small, cause unrecorded" at 2.705 us without the option. ``rshunt=1e11`` converged ``wakeup`` at tt too but would put 18 pA at the INP pin alone. ``klu`` converged ``wakeup`` at tt, while ``powerdown``, which already uses it, fell back at slow, and ``nodedamping`` left all seven failing, since it damps only steps above 10 V.
+
 Converter runs that stop with single-ramp clock edges or long steps
    A 45-cycle window of ``conv_selftest`` (``make window``) stops with "timestep too small, cause unrecorded" on the first corner of a falling clock edge after a run of largest steps: on the netlists of commit 96ec1e6 at tt (extracted first integrator), the single-ramp variant at 100 ns stops at 40.5015 us, 1.5 ns into a rising edge, and the segmented variant at 50 ns at 34.000 us, on a falling corner; earlier netlists stopped the single-ramp variants at 50 and 100 ns at 43.000 and 31.000 us, and an earlier recorded run stopped the segmented 100 ns variant at 38.000 us and the single-ramp 20 ns variant 1.3 to 2.2 ns into an edge. Single ramps also stopped ``conv_full`` at tt, ``conv_selftest`` at fast and ``wakeup`` at slow. At the 31.000 us stop every attempt from the first step after the corner down to the smallest step runs to the 101st iteration, the Newton iterates after the corner are not a number (ngspice names no node for a NaN, hence "cause unrecorded"), and the last accepted point is finite everywhere. Halting the run on the corner and then holding the clock, changing the 1 kohm pin resistor to 10 ohm, 100 ohm or 1.1 kohm, or the 2 fF at ``request1`` to 2.2 fF, lets it pass, while 11 fF in place of 10 fF on DRDY does not, so the NaN comes from the clock gate at the pin; a 50 ohm pin resistor from the start moves the stop to 36.000 us in another variant. A 2 ns d_cosim delay, a 1 ps sequencer precision, up to 200 fF on CLK, itl4 (which ngspice raises to 100 anyway), KLU, a 50 ohm pin resistor and a 10 fF wire estimate at CLK did not remove the stops (``doc/transient_window.rst``). The device in the gate that first produces the NaN is not found, so every bench keeps the ten-segment edges and a 20 ns largest step.
 

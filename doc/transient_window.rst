@@ -131,7 +131,7 @@ Why a stop is final
 
 After a Newton solve fails, ngspice's transient loop (``dctran.c``) cuts the step by eight and tries again from the last iterate of the failed attempt, not from the last accepted point. Built-in SPICE models do not see that iterate in the first iteration of the new attempt, because they extrapolate their terminal voltages from the accepted states (``MODEINITPRED``). The kit's PSP devices are loaded through OSDI (``osdiload.c``), which evaluates every device at the last iterate. Once an iterate holds a NaN, or a voltage at which the model returns one, every later attempt starts from it and runs to the iteration limit, down to the smallest step: the "timestep too small, cause unrecorded" seen here, where each attempt counts 101 iterations. This reading of ngspice's source fits the stops above. A Newton failure at a hard step, which a run with built-in models would survive by a shorter step, ends an OSDI run when its last iterate is not finite. The NaN shows at ``clk`` only because that is the first node of the matrix that no source fixes.
 
-``set ngdebug`` also shows a NaN in the first iterations of the operating point of every deck that holds the integrators (``conv_selftest``, ``powerdown``, ``int1_step``, ``ota1_loop``, ``ota2_loop``), and none in the decks of the clock generator, the comparator, the bias or the logic alone. The operating point recovers because each gmin step restarts from a finite solution. The device that gives it was not found.
+``set ngdebug`` also shows a NaN in the first iterations of the operating point of every deck that holds the integrators (``conv_selftest``, ``powerdown``, ``int1_step``, ``ota1_loop``, ``ota2_loop``), and none in the decks of the clock generator, the comparator, the bias or the logic alone. The NaN comes from the first Newton solve, which starts with every node at 0 V and every MOS at zero gate bias, where the capacitor plates that only switches reach have almost no conductance. In a copy of ``wakeup`` cut to 5 ns at tt, run on the scratch kit of ``psp103-report``, the first iterate puts the top plate of the second integrator's DAC capacitor (``xint2.xsc.dtp``) at -1.5e6 V and the top plate of Cs1 (``xint1.xsc.tp``) at -3.9e5 V, and in the second iterate the junctions of the refresh and reset switches of ``int2_sc`` return NaN at about 1e8 V, the drain of ``xint2.xsc.xsno_n`` first. ``int1_step``, cut to 5 ns in the same way, and ``ota2_loop`` run alike on that kit: the first iterate of ``int1_step`` puts ``xint2.xsc.dtp`` at -3.1e6 V, and the first NaN falls on the drain junction of the DAC switch on that plate in ``ota2_loop`` (``xb.xsc.xdpn``, -5.1e8 V) and, once the runaway has spread, on the reset driver of the clock generator in ``int1_step`` (``xclk.xpr_n``, -5.1e7 V). The operating point recovers because each gmin step restarts from a finite solution. The converter decks that needed ngspice's transient operating point failed later, in the last solve of the gmin stepping, which ``gshunt=1e-12`` now holds (``doc/design_failures.rst``, "Operating point reached only through the transient fallback").
 
 Earlier netlists
 ----------------
