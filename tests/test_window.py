@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 import window
@@ -45,6 +47,7 @@ def test_ramp_variant_replaces_clock_and_window():
     assert ".include benches/clock_edges.sp" not in text
     assert "tran 10n 45u 0 100n" in text
     assert "set xtrtol=7" in text
+    assert text.count("set num_threads=1") == 1
     assert "meas tran supply" not in text
     assert text.count(".subckt clock_edges") == 1
 
@@ -107,3 +110,12 @@ def test_missing_or_garbled_log_is_not_complete(tmp_path):
     assert not window.figures(log, "window_ramp_20n")["completed"]
     log.write_text(LOG.replace("end_us = 4.500000e+01\n", ""))
     assert not window.figures(log, "window_ramp_20n")["completed"]
+
+
+def test_repository_clock_keeps_its_repeat_corner_in_both_forms():
+    clock = (pathlib.Path(__file__).parent.parent / "benches" / "clock_edges.sp").read_text()
+    for edges in window.EDGES:
+        text = window.clock_text(clock, edges)
+        assert text.rstrip().endswith("r=58n\n.ends clock_edges")
+        assert "999n {vdd} 1000n {vdd}" in text
+    assert "{vdd*0." not in window.clock_text(clock, "ramp")

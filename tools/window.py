@@ -58,8 +58,9 @@ def variant(deck, clock, edges, step):
             if line.startswith("set ") or line.startswith("option")]
     window_control = "\n".join([
         ".control",
+        "set num_threads=1",
         "save v(vdda)",
-        *keep,
+        *[line for line in keep if not line.startswith("set num_threads")],
         f"tran {tran.group(1)} {WINDOW} {tran.group(2)} {step}",
         "rusage all",
         "let end_us = 1e6 * time[length(time) - 1]",
