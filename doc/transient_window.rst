@@ -259,151 +259,6 @@ In the fatal attempt of attempt 1 with the reporting build, the step went from 1
 
 With the reporting build, ``window_ramp_100n`` of attempt 2 completes with 44 runaway attempts in 42 cycles, against 147 in 41 cycles on commit 4c8354d. None of them is at a falling edge or in ``clockgen``, and 42 fall 2.9 ns into a rising edge, first in the comparator's precharge device ``xcmp.xpre_dn``, and the largest terminal difference is 21 V, against 2,845 V before.
 
-Attempt 2 is in ``benches/clock_edges.sp``. ``conv_selftest`` gave the words 412 and -248 with attempt 1 and with attempt 2, at tt and at slow, as before.
-
-Cost
-~~~~
-
-The segmented 20 ns window at tt of commit 4c8354d and the same window with attempt 2 ran side by side through ``signoff sim`` in two batches, with the schematic blocks and the extracted first integrator:
-
-=======================  ==============  ==========
-Window, per cycle        commit 4c8354d  attempt 2
-=======================  ==============  ==========
-Accepted points          505.4           513.0
-Rejected points          157.4           156.8
-Newton iterations        2,361           2,371
-CPU s, first batch       3.55            3.65
-CPU s, second batch      3.45            3.21
-=======================  ==============  ==========
-
-The two added corners a period cost 7.5 accepted points a cycle (1.5 %) and 0.4 % of the iterations, and the counts repeated exactly in the second batch. The CPU time rose by 2.7 % in the first batch, which had a third simulation beside the pair for most of its run, and fell by 7 % in the second, so the change in CPU time is below what the machine's load resolves.
-
-Runaway Newton attempts
------------------------
-
-A scratch build of the kit's PSP103 source with one added report block prints a line after the instance name for every evaluation whose terminal differences exceed 10 V ("runaway") or whose currents or charges are not finite ("nonfinite"). The block only prints, and the model computes its loaded values as the kit's build does. ``tools/runaways.py`` reads the ngspice log of such a run and counts the attempts, the time points and the cycles with runaways, the nonfinite evaluations and the first device that ran away in each attempt::
-
-    python3 tools/runaways.py build/.../run.log --json counts.json
-
-An attempt is one time value with at least one runaway line, because ngspice sets the circuit time once for each attempt at a step and keeps it through every Newton iteration of that attempt. A time point is the accepted solution that a run of attempts starts from, a cycle is one microsecond from a falling clock edge, and the place of an attempt is given as the time after the last falling edge. The operating point (time 0) is counted apart. In the segmented 20 ns window at tt on commit 9a4f5e5, run once more with every accepted time written out, each runaway time was either exactly one accepted point or lay between two neighbouring accepted points.
-
-The report block does not leave the numbers exactly as they were. At slow and fast the reporting runs repeat the counts of the plain runs exactly, but at tt they differ by 10 of 21,259 accepted points on commit 9a4f5e5 and by 11 of 22,744 on commit 4c8354d. A run that stops with the kit's build can therefore stop elsewhere, or not at all, with the reporting build (below).
-
-Before and after the flat corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Both netlists were run on the segmented 20 ns window at tt, slow and fast through ``signoff sim``, with the schematic blocks and the extracted first integrator as in every bench. Commit 9a4f5e5 is the netlist before the flat corners and commit 4c8354d the netlist with them (commit adeb0a8), whose window ``tools/window.py`` writes from ``benches/clock_edges.sp``. The window of each commit is the committed ``conv_selftest`` deck cut to 45 us by that commit's own ``tools/window.py``, with ``set num_threads=1`` added. Every run completed.
-
-======  =======  ========  ======  ======  ===========  =====================  =============================
-Corner  Commit   Attempts  Time    Cycles  Nonfinite    After the falling      First device (attempts)
-                           points          evaluations  edge (ns)
-======  =======  ========  ======  ======  ===========  =====================  =============================
-tt      9a4f5e5  3         3       2       0            133.2, 133.8, 41.5     ``xcmp.xqn_n1`` (2),
-                                                                               ``xcmp.xlatch_pn``
-tt      4c8354d  1         1       1       0            41.3                   ``xcmp.xset_p``
-slow    9a4f5e5  47        42      31      0            19.7 to 21.0 (17),     ``xcmp.xfoot`` (16),
-                                                        25.4 to 25.5 (2),      ``xcmp.xqn_n1`` (7),
-                                                        44.4 to 44.5 (3),      ``xcmp.xq_n1`` (4), 17 others
-                                                        50.4 to 52.6 (24),
-                                                        59.8 (1)
-slow    4c8354d  0         0       0       0
-fast    9a4f5e5  1         1       1       0            705.4 (cycle 2)        ``xint2.xsc.xdnn``
-fast    4c8354d  2         2       2       0            705.4 (cycle 2), 36.3  ``xint2.xsc.xdnn``,
-                                                                               ``xcmp.xreset_p``
-======  =======  ========  ======  ======  ===========  =====================  =============================
-
-The flat corners remove every runaway at slow. Before them, 24 attempts ran away at the start of phase 1 and the decision (50.4 to 52.6 ns, all but one in the comparator's latch, precharge and set-reset devices) and 17 where p2d falls at the end of phase 2 (19.7 to 21.0 ns), 13 of them first in the DAC select foot ``xcmp.xfoot``, whose node has no wire estimate. Every attempt of these runs recovered, and none gave a nonfinite value. At every corner the operating point prints hundreds of thousands of runaway and nonfinite lines (670,879 and 658,163 at tt, the same on both commits), the first of them in ``xint2.xsc.xsno_n``, and it recovers as described above.
-
-The same six runs with the kit's own build gave, for the 45 cycles:
-
-=======  ==========  ========  ========  ==========  =====
-Corner   Commit      Accepted  Rejected  Newton      CPU s
-                     points    points    iterations
-=======  ==========  ========  ========  ==========  =====
-tt       9a4f5e5     21,259    7,247     102,944     136.5
-tt       4c8354d     22,744    7,085     106,249     158.4
-slow     9a4f5e5     20,434    6,565     100,986     163.8
-slow     4c8354d     21,576    6,207     97,680      150.0
-fast     9a4f5e5     21,864    7,657     107,353     157.0
-fast     4c8354d     23,166    7,437     109,727     153.5
-=======  ==========  ========  ========  ==========  =====
-
-The runs went two at a time, each pair of one corner overlapping, with other simulations on the machine. The flat corners add 25 to 33 accepted points a cycle (6 to 7 %) and change the iterations by -3 to +3 %. The reporting build took 183 to 195 CPU seconds for the same windows, except one run of 144 s.
-
-Window on commit 4c8354d
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make window`` at tt on commit 4c8354d, with ``set num_threads=1`` in the window decks, two variants at a time:
-
-======================  ===============  =====  ===============  ===============  =================
-Variant                 Completed        CPU s  Accepted points  Rejected points  Newton iterations
-======================  ===============  =====  ===============  ===============  =================
-window_ramp_20n         yes              171    19992            7532             108002
-window_ramp_50n         no, 24.5015 us   90     10258            3999             116600
-window_ramp_100n        no, 43.000 us    164    18070            7215             207708
-window_segmented_20n    yes              171    22744            7085             106249
-window_segmented_50n    no, 34.000 us    126    16463            5368             160450
-window_segmented_100n   yes              186    21684            7106             105098
-======================  ===============  =====  ===============  ===============  =================
-
-``window_ramp_50n`` stopped 1.5 ns into a rising edge, the two others on the first corner of a falling edge. With the reporting build the three variants gave:
-
-======================  ================  ========  ======  ===========  =================================================
-Variant                 Completed         Attempts  Cycles  Nonfinite    Where, first device
-                                                            evaluations
-======================  ================  ========  ======  ===========  =================================================
-window_ramp_50n         no, 31.000 us     98        29      341,217      44 attempts in the first 6 ns of a falling edge
-                                                                         and 51 of a rising one, 1.7 or 3.5 ns into it;
-                                                                         fatal attempt 5.000 ns after the falling edge
-                                                                         at 31 us, first ``xclk.xs_p``
-window_segmented_50n    yes               10        6       0            5.000 ns after the falling edges at 31, 34,
-                                                                         36, 38 and 43 us, first ``xclk.xs_p`` each
-                                                                         time, then 0.625 ns on the retry
-window_ramp_100n        yes               147       41      0            52 attempts in the first 6 ns of a falling edge
-                                                                         and 84 of a rising one, 1.7 or 3.5 ns into it
-======================  ================  ========  ======  ===========  =================================================
-
-In the fatal attempt of ``window_ramp_50n`` the first iteration that ran away put ``ramp_source`` in ``clockgen`` at 15.0 V, the node that the 1.5 uA source ``xs_p`` feeds and the two ramp switches ``xa1_p1`` and ``xa2_p1`` share, and the two ramp stacks and the phase 2 gates followed. Its first nonfinite value came in the same attempt, so no retry recovered. The twelve retries, down to a step of 6.25e-20 s, returned nonfinite values in all 267 devices in each of their 101 iterations. The last three print the same time at the report's 13 digits and count as one attempt. This is where the stops on a falling corner start, which the sections above could not place.
-
-The lost corner at the period start
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Each attempt that ran away 5.000 ns after a falling edge was the first step after the corner at the start of the period, and it was a tenth of the largest step (5 ns at 50 ns), so it crossed the whole falling edge at once. After an accepted point at a breakpoint, ngspice limits the next step to a tenth of the smaller of the last step and the gap to the next breakpoint. The gap should have been the 0.5 ns to the next segment corner, which the source sets as its next breakpoint when it accepts a point. In ngspice's source (``vsrcacct.c``) the source finds that corner by wrapping the time into the period, the time less the period times the whole number of periods in it. Where that division rounds down, the wrapped time equals the end of the period, no corner of the source lies after it, and the source sets no breakpoint until its next accepted point. This reading fits what the runs show, and the accepted times of the segmented 20 ns window on commit 9a4f5e5 show it: after the corners at 31, 34, 36, 38 and 43 us the first step was 0.048, 0.064, 0.29, 0.051 and 0.26 ns, and after every other corner from 2 to 44 us it was 0.050 ns. These are the cycles of the runaways of ``window_segmented_50n``, of the stop of ``window_ramp_100n`` (43 us) and ``window_segmented_50n`` (34 us) above, and of the corner stops at 31, 34, 36 and 38 us in the earlier sections. The cycles depend only on the corners of the clock source, which is why the stops stayed on the same corners while the netlist changed. At 20 ns the lost corner gives a first step of 2 ns at most, and the 20 ns variants do not stop there.
-
-Attempts
-~~~~~~~~
-
-Every attempt changed ``benches/clock_edges.sp`` only, and was run with ``tools/window.py`` at tt on commit 4c8354d, two variants at a time for attempt 1 and one at a time for attempt 2.
-
-===========================================  =======================================================
-Change to the clock source                   Result
-===========================================  =======================================================
-1. the period repeats from the 58 ns corner  five variants complete, ``window_ramp_100n`` stops at
-   (``r=58n``), so that the wrap falls in a  36.0015 us, 1.5 ns into a falling edge. With the
-   flat stretch of 442 ns and the falling    reporting build ``window_segmented_50n`` has 3 runaway
-   edge lies inside the period               attempts, all in cycle 3 and none after a falling edge,
-                                             and ``window_ramp_100n`` stops at 17.5015 us, 1.5 ns
-                                             into a rising edge
-2. as 1, with a further corner 1 ns before   all six variants complete
-   each edge (499 ns and 999 ns)
-===========================================  =======================================================
-
-======================  =====================================  =====================================
-Variant                 Attempt 1: completed, accepted,        Attempt 2: completed, accepted,
-                        rejected, iterations                   rejected, iterations
-======================  =====================================  =====================================
-window_ramp_20n         yes, 19991, 7559, 107410               yes, 20558, 7543, 104512
-window_ramp_50n         yes, 19116, 7474, 107005               yes, 19737, 7593, 103249
-window_ramp_100n        no, 36.0015 us, 15041, 5978, 170910    yes, 19534, 7587, 102874
-window_segmented_20n    yes, 22748, 7063, 106121               yes, 23083, 7055, 106715
-window_segmented_50n    yes, 21890, 7094, 104676               yes, 22249, 7093, 105343
-window_segmented_100n   yes, 21709, 7087, 104330               yes, 22059, 7079, 104995
-======================  =====================================  =====================================
-
-In the fatal attempt of attempt 1 with the reporting build, the step went from 1.5 to 3.5 ns into a single-ramp rising edge, across the switching of the clock gate, and the first iteration that ran away put ``a2_stack`` at -12.9 V, ``a1_stack`` at -10.4 V and ``ramp_source`` at 11.9 V, first in ``xclk.xs2n``. The starved sources ``xs1n`` and ``xs2n`` have their sources on ``request2`` and ``request2_n``, which the pin gate swings, so a long step across the pin threshold moves both stacks at once. After an accepted point at a breakpoint ngspice limits its next step to a tenth of the last step, and the corner 1 ns before each edge makes that last step short, so the steps into the edge start short and grow from there instead of from 0.5 ns.
-
-With the reporting build, ``window_ramp_100n`` of attempt 2 completes with 44 runaway attempts in 42 cycles, against 147 in 41 cycles on commit 4c8354d. None of them is at a falling edge or in ``clockgen``, and 42 fall 2.9 ns into a rising edge, first in the comparator's precharge device ``xcmp.xpre_dn``, and the largest terminal difference is 21 V, against 2,845 V before.
-
 Attempt 2 is in ``benches/clock_edges.sp``, and ``make window`` with it completes all six variants with exactly the counts of the table. ``conv_selftest`` gave the words 412 and -248 with attempt 1 and with attempt 2, at tt and at slow, as before.
 
 Cost
