@@ -122,3 +122,8 @@ The plan was reviewed before design work by working concrete cases through it: h
      - an error that no row sees
      - ``dac_force`` changes on the rising edge, high through the wake-up and cycle 0 of each half, and its output delay is taken from that edge.
      - ``select_hold`` at -0.46 V reads the lowest floating bottom plate of Cs1 over the first cycles of both halves (row ``select_hold``, at least 0 mV) and counts select edges inside p2d: -306, -310 and -280 mV with 4, 6 and 4 edges at tt, slow and fast on commit 4c8354d with the bench added, and +248, +256 and +238 mV with none on commit 466f40e (``signoff sim``, extracted first integrator). ``tests/logic/sequencer_tb.sv`` fails a force edge away from a rising edge, and ``digital_check`` counts them.
+   * - 24
+     - ``conv_selftest`` stopped at slow (52.0438 us) at the start of phase 1. ngspice stepped 7.2 ns across the rise of p1e, in which the StrongARM makes its whole decision, the latch's 2 fF nodes threw the Newton iterate to 16 V and then 300 V, and junctions at 1e6 to 1e8 V returned NaN. The kit's PSP devices are evaluated at the failed iterate on every retry, so no shorter step recovered. Before the stop, 31 attempts in 25 of its 52 cycles had run away and happened to recover.
+     - a locked row stops at one corner (``convert_selftest``)
+     - The clock source of every converter bench (``benches/clock_edges.sp``) has flat corners every 4 ns from 22 to 58 ns after each falling edge, where p1e rises 29 to 50 ns after the edge over the corners and crossings, and a corner 1 ns before each edge. Its period repeats from the 58 ns corner, because a period that began on the falling edge sometimes left ngspice no next corner, and the first step then crossed the whole edge. Every internal node of the comparator has a wire estimate, and ``gshunt=1e-12`` takes the operating point of every deck that holds the integrators without the transient fallback. The datasheet says what a converter transient needs.
+     - ``conv_selftest`` gives 412 and -248 at tt, slow and fast; ``tools/runaways.py`` on a reporting build of PSP103 counts 3, 47 and 1 runaway attempts in the 45-cycle window at tt, slow and fast before the flat corners and 1, 0 and 2 after, none of them nonfinite (``doc/transient_window.rst``); ``make window`` completes all six variants.
