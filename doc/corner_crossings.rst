@@ -220,6 +220,8 @@ The same runs give these figures, which no row holds.
      - 0
      - ``clockgen_check``
 
+The run was repeated on commit a233169, whose converter benches take the clock with flat corners across the comparator's decision (``benches/clock_edges.sp``), whose comparator has a wire estimate on every internal node, whose sequencer changes ``dac_force`` on the rising edge and whose options add ``gshunt=1e-12``. Every row was met at every crossing, and the figures of the rows moved little: the smallest gap stays 14.42 ns at ``fast_hot_low``, settling is 123.4 to 146.4 ns, the step 240.8 to 241.2 mV, the first OTA gain 77.5 to 80.8 dB and its phase margin 85.6 to 90.2 deg, the second OTA's margin 85.6 to 86.2 deg, bias start-up 9.03 to 9.26 us, and ``powerdown`` reads at most 0.113 uA, 0.063 nA from the sensor pins and 1.18 nA from the references, all at ``fast_hot_low``. ``powerdown``, which keeps ``.option klu``, still reaches its operating point through ngspice's transient fallback at ``fast_cold_high`` and ``slow_mos_fast_rc``, and every other deck of the run converges directly.
+
 Misses
 ------
 

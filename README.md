@@ -51,37 +51,38 @@ The loop coefficients are a1 = 1/5, c2 = 1/3 and d2 = 2 a1 c2. The word is W = R
 
 ## Results
 
-The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` on six cores (`signoff run signoff/halfcyclechopadc.toml`) on commit 9115046, which ended SIGNOFF OPEN with one item open, the self-test conversion at slow, which stopped (`signoff/pending`), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, which also runs the overload conversions, `model_offset` at 12 seeds and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
+The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench simulates it from its extracted layout (capacitance only). The other blocks are schematics with estimated wire loads. The figures below come from the bench logs of one clean-clone run of `.ci/run` on eight cores (`signoff run signoff/halfcyclechopadc.toml`) on commit a233169, which ended SIGNOFF PASS on all three configurations, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), unless a row says otherwise. A row marked X holds an extracted block in its bench. The rows marked M come from the behavioural model (`model_sndr`, which also runs the overload conversions, `model_offset` at 12 seeds and `int1_agree`), whose parameters are extracted at each corner from the first integrator's extracted core and the other blocks' schematics (`doc/behavioural_model.rst`). The rows of the logic flow come from the routed and extracted layout of `logic_flow` (`doc/flow.rst`). `doc/datasheet.rst` gives the same figures with the datasheet's curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | first OTA DC gain in its integrating load (X) | at least 60 dB | 80.2 | 75.6 | 79.6 | `ota1_loop` |
 | first OTA phase margin, phi2 network (X) | at least 55 deg | 89.7 | 93.0 | 87.8 | `ota1_loop` |
 | second OTA phase margin, worse of phi2 and phi1 in `int2_sc` | at least 55 deg | 86.0 | 86.2 | 85.7 | `ota2_loop` |
-| first integrator settling to 0.1 % of a 240 mV step, judged against the end of a 2.47 us phi2 (X) | at most 400 ns | 151 | 241 | 122 | `int1_step` |
-| wake-up, bias within 2 % and inside 125 mV +-35 %, both common modes within 20 mV of (REFP + REFN) / 2 (X) | at most 20 us | 8.78 | 6.78 | 9.78 | `wakeup` |
+| first integrator settling to 0.1 % of a 240 mV step, judged against the end of a 2.47 us phi2 (X) | at most 400 ns | 151 | 242 | 122 | `int1_step` |
+| wake-up, bias within 2 % and inside 125 mV +-35 %, both common modes within 20 mV of (REFP + REFN) / 2 (X) | at most 20 us | 8.78 | 7.78 | 9.78 | `wakeup` |
 | bias start-up after a 10 us supply ramp | at most 20 us | 9.17 | 9.71 | 9.04 | `bias_start` |
 | analog supply current powered down, 85 C, clock running (X) | at most 0.5 uA | 0.025 | 0.005 | 0.136 | `powerdown` |
 | active power at 1.2 V and 27 C (X) | at most 0.3 mW | 0.114 | 0.100 | 0.131 | `active` |
-| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0005 | | | `conv_full` |
-| self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | stopped | -0.134 | `conv_selftest` |
+| full 2 x 512 conversion of +0.25 V (X) | within +-0.5 % of Vref | -0.0013 | | | `conv_full` |
+| self-test conversions of +0.25 V and -0.15 V, larger error (X) | within +-3 % of Vref | -0.134 | -0.134 | -0.134 | `conv_selftest` |
 | self-test conversions of +0.48 V and -0.48 V, larger error (X) | within +-3 % of Vref | -0.97 | | | `conv_edge` |
 | first-integrator step for full-scale input, a1 (Vin + Vref) (X) | 235.2 to 244.8 mV | 241.0 | 240.8 | 240.9 | `int1_step` |
 | first OTA input offset, worst of 12 seeds (X) | at most 15 mV | 1.87 | | | `ota1_offset` |
 | comparator input offset, worst of 12 seeds | at most 30 mV | 9.39 | | | `comparator_offset` |
 | charge-injection imbalance of the first integrator, worse half, worst of 12 seeds (X) | at most 0.15 mV | 0.040 | | | `int1_injection` |
-| smallest non-overlap gap, complements included | at least 5 ns | 18.56 | 19.04 | 18.26 | `clockgen_check` |
+| smallest non-overlap gap, complements included | at least 5 ns | 18.56 | 19.03 | 18.26 | `clockgen_check` |
 | smallest non-overlap gap, fast at -40 C | at least 5 ns | | | 23.37 | `clockgen_check` |
-| smallest non-overlap gap, slow at 0.72 V, fast at 0.88 V | at least 5 ns | | 14.16 | 11.33 | `clockgen_check` |
+| smallest non-overlap gap, slow at 0.72 V, fast at 0.88 V | at least 5 ns | | 14.17 | 11.33 | `clockgen_check` |
 | early to delayed phase | at least 3 ns | 14.23 | 19.48 | 10.61 | `clockgen_check` |
 | clock outputs at a wrong level with EN low | 0 | 0 | 0 | 0 | `clockgen_check` |
 | wrong comparator decisions, both DAC selects on | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `comparator_check` |
+| lowest floating bottom plate of Cs1 while the DAC select changes at a half start, -0.46 V self-test (X) | at least 0 mV | | | 237.8 | `select_hold` |
 | first self-test word after EN | 84 cycles | 84 | 84 | 84 | `digital_check` |
-| sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.24 | 0.04, 0.02 | 0.09, 1.11 | `powerdown` |
+| sensor and reference current with EN low, 85 C (X) | at most 1 nA, 5 nA | 0.06, 0.24 | 0.04, 0.03 | 0.08, 1.12 | `powerdown` |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic_sim` |
 | sequencer after the OpenROAD flow, routing violations | 0 | 0 | | | `logic_flow` |
 | sequencer worst setup and hold slack over the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.123 | | | `logic_flow` |
-| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 85.53 | 84.67 | 84.98 | `model_sndr` |
+| peak SNDR, -6 dBFS tone (M) | at least 78 dB | 85.54 | 84.68 | 84.99 | `model_sndr` |
 | residual input offset after CHSL, worst of 12 seeds, per-half injection (M) | within +-50 uV | 11.32 | | | `model_offset` |
 | word after a 1.2 x full-scale conversion less the lone +0.25 V word (M) | within +-5 counts | 0 | 0 | 0 | `model_sndr` |
 | model against the extracted first integrator, 200 cycles of one recorded bitstream (M, X) | at most 5 mV rms | 0.735 | 0.685 | 0.820 | `int1_agree` |
@@ -108,7 +109,7 @@ Figures that the review needs and no row holds, from the same runs except where 
 | first OTA noise after decimation, a .noise estimate (uV rms), extracted first OTA with the 40 um pair, `signoff sim` runs of `ota1_noise` on commit 8d5dbdd outside CI | 6.24 | 7.18 | 7.09 | `ota1_noise` |
 | reset residue of the first and second integrator at the start of phi2, signed (uV) (X) | -15.0, 0.23 | -14.6, -0.01 | -6.8, 1.24 | `int1_step` |
 | second OTA phase margin in phi2, integrating (deg) | 92.5 | 94.6 | 91.8 | `ota2_loop` |
-| integrator common modes less (REFP + REFN) / 2 at the end of wake-up, first and second (mV) (X) | 5.0, 3.9 | -4.6, -0.3 | 11.5, 3.1 | `wakeup` |
+| integrator common modes less (REFP + REFN) / 2 at the end of wake-up, first and second (mV) (X) | 5.0, 3.9 | -4.3, -0.1 | 11.5, 3.1 | `wakeup` |
 
 The `int1_agree` bench drives the extracted first integrator, loaded by the second and clocked by `clockgen`, with a recorded input and bitstream for 200 cycles and compares its sampled outputs with the model's first integrator (`doc/int1_agree.rst`). Its three corners took 33 minutes of bench time in the two-core clean-clone run of commit 254044a, and each now extracts the model's parameters from ten decks (about 140 CPU-seconds at tt). The logic testbench (`logic_sim`) runs the sequencer around the behavioural model in Verilator, with the model's typical parameters from `tests/cases/model_params_tt.txt` (written by `make logic-params`) and no noise, and holds each half and word to one quantization step of the result equation. The reset test stays in Icarus.
 
@@ -152,10 +153,13 @@ A transistor-level conversion cycle costs what the converter's 267 PSP devices c
 | clock generator replaced by sources (scratch copy of commit ac10794) | 201 | 503 | 53 | 1,706 | 2.08 to 2.11 in other batches |
 | commit 8a3e7a0, 40 um input pair in the extracted `ota1` (59 devices), 19- and 8-MOS CMFB replicas | 284 | 474 | 161 | 2,290 | 3.05 |
 | commit 9115046, five-MOS CMFB replicas | 267 | 472 | 161 | 2,288 | 2.83 |
+| commit 0754e26, flat clock corners across the decision and before each edge, `make window` | 267 | 513 | 157 | 2,371 | 3.04 |
 | `conv_full`, commit ac10794 | 285 | 542 | 169 | 2,387 | 4.10 |
 | `conv_full`, commit f3b8b73 | 243 | 490 | 168 | 2,387 | 3.54 |
 
-The last two rows ran side by side with one other simulation, and the replicas' 17 fewer devices save 7 %. The rows of commits ac10794 and 254044a ran side by side with four other simulations on six cores, which is why both lie above the 3.39 to 3.46 CPU seconds that the old netlist took on a quiet machine; on the window the new one is 14 % cheaper. The clean-clone runs alone do not show the saving on the full conversion: `conv_full` at tt took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both runs gave the word 109,010 (the ideal loop gives 109,012). A copy of the deck with ``rusage all`` ran for both netlists side by side at tt (``signoff sim`` on a configuration that includes each commit's own, two of six busy cores): per cycle, commit ac10794 needed 542 accepted and 169 rejected points, 2,387 iterations and 4.10 CPU seconds (4,296 s in all), and commit f3b8b73 490, 168, 2,387 and 3.54 (3,707 s), 14 % less for the same iterations. So the machine ran slower than in the run of commit 595fcec, and the full conversion saves what the window saves. The aim of 2.0 CPU seconds a cycle is not met (`signoff/pending`). KLU saved 8 % of the window but stopped `conv_selftest` at slow, and only `powerdown` keeps it (`doc/design_failures.rst`). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. `conv_full` is allowed 118 minutes and sets the length of the whole CI run.
+The rows of commits 8a3e7a0 and 9115046 ran side by side with one other simulation, and the replicas' 17 fewer devices save 7 %. The row of commit 0754e26 is the segmented 20 ns variant of one `make window` run, two variants at a time. The rows of commits ac10794 and 254044a ran side by side with four other simulations on six cores, which is why both lie above the 3.39 to 3.46 CPU seconds that the old netlist took on a quiet machine; on the window the new one is 14 % cheaper. The clean-clone runs alone do not show the saving on the full conversion: `conv_full` at tt took 65.3 minutes for its 1,048 cycles in the 8-core clean-clone run of commit f3b8b73, mostly alone on the machine (3.7 seconds a cycle), and 63.0 minutes in the two-core run of commit 254044a, against 58.8 minutes in the clean-clone run of commit 595fcec. Both runs gave the word 109,010 (the ideal loop gives 109,012). A copy of the deck with ``rusage all`` ran for both netlists side by side at tt (``signoff sim`` on a configuration that includes each commit's own, two of six busy cores): per cycle, commit ac10794 needed 542 accepted and 169 rejected points, 2,387 iterations and 4.10 CPU seconds (4,296 s in all), and commit f3b8b73 490, 168, 2,387 and 3.54 (3,707 s), 14 % less for the same iterations. So the machine ran slower than in the run of commit 595fcec, and the full conversion saves what the window saves. The aim of 2.0 CPU seconds a cycle is not met (`signoff/pending`). KLU saved 8 % of the window but stopped `conv_selftest` at slow, and only `powerdown` keeps it (`doc/design_failures.rst`). A charge tolerance at ngspice's default floor with KLU brought the window to 2.28 CPU seconds per cycle but stopped `conv_full`, so the benches keep ngspice's defaults apart from reltol. With the step across the decision capped, the same floor completed `conv_selftest` at every corner in 62 % of the time, but the words became 520 and -244 at tt and 444 and -310 at slow, so it stays out (`doc/design_failures.rst`). `conv_full` is allowed 118 minutes and sets the length of the whole CI run.
+
+Every converter bench takes its clock from `benches/clock_edges.sp`. Besides the segmented 5 ns edges it has flat corners every 4 ns from 22 to 58 ns after each falling edge, where p1e rises and the comparator decides, and a corner 1 ns before each edge, and its period repeats from the 58 ns corner. Without them ngspice could take one 7 ns step across the decision, the latch's Newton iterate ran away, and the kit's PSP devices returned NaN, from which no retry recovers. That had stopped `conv_selftest` at slow. On a reporting build of PSP103, `tools/runaways.py` counts 3, 47 and 1 runaway attempts in the 45-cycle window at tt, slow and fast before the corners and 1, 0 and 2 after, none of them NaN, and `make window` completes all six variants (`doc/transient_window.rst`). The corners add 25 to 33 accepted points a cycle. The datasheet says what a transient of the converter needs. The decks also set `gshunt=1e-12`, with which every deck that holds the integrators reaches its operating point directly instead of through ngspice's transient fallback (`doc/design_failures.rst`).
 
 Clean-clone runs of `.ci/run` with an empty HOME:
 
@@ -169,5 +173,6 @@ Clean-clone runs of `.ci/run` with an empty HOME:
 | 9115046 | 6 (`taskset -c 2-7`), beside the two-core run | 3,804 s | 172 minutes (10,259 s user, 67 s system) | SIGNOFF OPEN on `halfcyclechopadc` (`convert_selftest` at slow, in `signoff/pending`), SIGNOFF PASS on `ota1` and `int1_sc` |
 | 9115046 | 2 (`taskset -c 0,1`), beside the six-core run | 5,512 s | 178 minutes (10,585 s user, 69 s system) | the same |
 | a1e95cd (documents only after 9115046) | 8, alone | 4,843 s | 204 minutes (12,176 s user, 83 s system) | the same; `conv_full` took 71 minutes |
+| a233169 | 8, with `make crossings` on two other cores for 25 minutes | 3,768 s | 192 minutes (11,444 s user, 72 s system) | SIGNOFF PASS on all three configurations; `conv_full` took 54 minutes |
 
 Of the 193 bench-minutes of the 8-core run of commit f3b8b73 (each bench's folder times), `conv_full` took 65, `int1_agree` 34, `conv_selftest` 28, `model_offset` 14, `conv_edge` 10, `active` 9, `wakeup` 7, `int1_step` 6, `int1_injection` 5, `logic_flow` 5 and `model_sndr` 4; the two-core run gave the same shares within 2 minutes each. The model benches became cheaper with the single extraction, and the conversion benches did not. Since the model reads every parameter from a bench, each extraction also runs `int1_residue`, `clockgen_phase2` and both halves of `int1_injection`, which costs about 125 CPU-seconds in each of the 21 extractions of CI (`model_sndr`, `model_offset`, `int1_agree` and the planted fault on `sndr`). The two runs of commit 9115046 ran at the same time on disjoint cores of one machine. In the six-core run `signoff` started `conv_full` 6.5 minutes in, after the model benches, and it took 52 minutes for its 1,048 cycles (3.0 seconds a cycle) and ended the spec checks; the faults took 4 minutes more. The 8-core run of the same netlists a little later took 71 minutes for `conv_full` and 204 CPU-minutes in all, so the CPU time of the same work moved by 19 % between runs on this machine. The aims of 45 minutes on 8 cores, 120 CPU minutes and 90 minutes on two cores are not met, and stand in `signoff/pending`. The same deck at two mismatch seeds (row `chop_residue` in `long/chop_residue.toml`) runs outside CI with `make chop-residue`. `.ci/run` prints its wall time and the CPU time of the processes that `make test` started.
