@@ -13,9 +13,9 @@ Residual offset                             within 11.3 uV over 12 mismatch seed
 Full scale                                  +-0.6 V differential (+-Vref), usable DC input +-0.48 V
 Supply                                      1.08 to 1.32 V, one analog and one logic supply
 Temperature                                 -40 to 85 C
-Active power                                120 uW at 1.2 V and 27 C (analog blocks and reference)
-Power-down                                  26 nA at tt and 141 nA at fast, both at 85 C with the clock running
-Wake-up                                     8.8 us at tt and fast, 7.8 us at the slow corner
+Active power                                114 uW at 1.2 V and 27 C (analog blocks and reference)
+Power-down                                  25 nA at tt and 136 nA at fast, both at 85 C with the clock running
+Wake-up                                     8.8 us at tt, 7.8 us at slow and 9.8 us at fast
 Self-test                                   ST shortens each half to 32 cycles
 ==========================================  ==========================================================
 
@@ -70,30 +70,31 @@ Performance
 
 The source of each figure is marked M (behavioural model, with parameters from block simulations at the corner and the first integrator's core extracted), X (transistors with the extracted first integrator), S (transistor schematic with estimated wire loads) or L (routed logic). The runs are:
 
-- CI: a clean-clone ``.ci/run`` on six cores (``signoff run signoff/halfcyclechopadc.toml``) of commit 9115046, which ended SIGNOFF OPEN because the self-test conversion stopped at slow on a time step (``signoff/pending``). Every figure of the table below comes from this run.
-- Plots: one ``make datasheet-plots`` run on commit 9115046, the circuit of the CI run.
+- CI: a clean-clone ``.ci/run`` on eight cores (``signoff run signoff/halfcyclechopadc.toml``) of commit a233169, which ended SIGNOFF PASS. Every figure of the table below comes from this run.
+- Plots: one ``make datasheet-plots`` run on commit 9115046. The circuit of the CI run differs from it in the comparator's wire estimates, the sequencer's force edge and the benches' clock source and options, and the CI figures of the plotted rows moved by at most 0.01 dB of SNDR and one cycle of wake-up at slow.
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 =========================================================  ================  =======  =======  =======  ====
 Parameter                                                  Limit             tt       slow     fast     Src
 =========================================================  ================  =======  =======  =======  ====
-SNDR, -6 dBFS tone (dB)                                    at least 78       85.53    84.67    84.98    M
+SNDR, -6 dBFS tone (dB)                                    at least 78       85.54    84.68    84.99    M
 residual input offset after CHSL, worst of 12 seeds (uV)   within +-50       11.32                      M
 overload, second word less the lone +0.25 V word (counts)  within +-5        0        0        0        M
 model against transistors, first integrator (mV rms)       at most 5         0.735    0.685    0.820    M, X
 first OTA DC gain in its integrating load (dB)             at least 60       80.2     75.6     79.6     X
 first OTA phase margin (deg)                               at least 55       89.7     93.0     87.8     X
 second OTA phase margin, worse phase (deg)                 at least 55       86.0     86.2     85.7     S
-first integrator settling to 0.1 % (ns)                    at most 400       151      241      122      X
-wake-up (us)                                               at most 20        8.78     6.78     9.78     X
+first integrator settling to 0.1 % (ns)                    at most 400       151      242      122      X
+wake-up (us)                                               at most 20        8.78     7.78     9.78     X
 bias start-up after a supply ramp (us)                     at most 20        9.17     9.71     9.04     S
 analog current powered down, 85 C (uA)                     at most 0.5       0.025    0.005    0.136    X
 active power at 1.2 V, 27 C (mW)                           at most 0.3       0.114    0.100    0.131    X
-full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0005                    X
-self-test conversions, larger error (% of Vref)            within +-3        -0.134   stopped  -0.134   X
-smallest non-overlap gap, complements included (ns)        at least 5        18.56    19.04    18.26    S
-same, slow at 0.72 V and fast at 0.88 V (ns)               at least 5                 14.16    11.33    S
+full conversion of +0.25 V, error (% of Vref)              within +-0.5      -0.0013                    X
+self-test conversions, larger error (% of Vref)            within +-3        -0.134   -0.134   -0.134   X
+floating Cs1 bottom plate at a select change (mV)          at least 0                          237.8    X
+smallest non-overlap gap, complements included (ns)        at least 5        18.56    19.03    18.26    S
+same, slow at 0.72 V and fast at 0.88 V (ns)               at least 5                 14.17    11.33    S
 first OTA input offset, worst of 12 seeds (mV)             at most 15        1.87                       X
 comparator offset, worst of 12 seeds (mV)                  at most 30        9.39                       S
 charge-injection imbalance, worse half, 12 seeds (mV)      at most 0.15      0.040                      X
