@@ -12,6 +12,21 @@ Each largest step (20, 50 and 100 ns) is run with both clock forms. A segmented 
 Results
 -------
 
+Every variant completes with the clock source of ``benches/clock_edges.sp`` as it stands (section "Runaway Newton attempts"). ``make window`` at tt on the netlists that commit 0754e26 gives the benches, two variants at a time:
+
+======================  =========  =====  ===============  ===============  =================
+Variant                 Completed  CPU s  Accepted points  Rejected points  Newton iterations
+======================  =========  =====  ===============  ===============  =================
+window_ramp_20n         yes        140    20558            7543             104512
+window_ramp_50n         yes        140    19737            7593             103249
+window_ramp_100n        yes        135    19534            7587             102874
+window_segmented_20n    yes        137    23083            7055             106715
+window_segmented_50n    yes        137    22249            7093             105343
+window_segmented_100n   yes        135    22059            7079             104995
+======================  =========  =====  ===============  ===============  =================
+
+The results below, on earlier netlists and clock sources, are kept for the record.
+
 ``make window`` at tt on the netlists of commit 54f0e71, which commit 9115046 carries unchanged, with the clock generator of two bias-starved ramps (49 MOS), the 44-MOS comparator, the five-MOS OTA replicas of both CMFB loops and ngspice's sparse solver. Every block other than the first integrator is a schematic, and ``ota1`` and ``int1_sc`` come from their extracted layouts as in every bench. The six variants ran four at a time on eight cores that four other simulations shared. CPU seconds are ngspice's total analysis time, and the counts cover the run up to its end or its stop.
 
 ======================  ===============  =====  ===============  ===============  =================
