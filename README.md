@@ -89,14 +89,14 @@ The first integrator's core (`ota1` and `int1_sc`) is drawn, and every bench sim
 
 The drawn cells have configurations of their own, `signoff/ota1.toml` and `signoff/int1_sc.toml`, which pass DRC, LVS and extraction. On the block alone, the first OTA gives 76.7, 74.9 and 74.7 dB of open-loop gain at tt, slow and fast with a bench mirror diode (`ota1_alone`), and the drawn network gives a1 = Cs1 / Ci1 of 0.2009, 0.2008 and 0.2010 with 0.07 % between its halves (`int1_sc_ratio`). The first OTA covers 3,838 um2 and the network 14,816 um2.
 
-The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -1.54 to +1.87 mV with the 40 um input pair (-3.96 to +4.00 mV with the 10 um pair) and the comparator offsets from -6.86 to +9.39 mV. `int1_injection` reads three cycles with CHOP low and three with CHOP high: the straight switches leave -17.6 to +17.2 uV and the crossed ones -40.2 to +30.5 uV on the drawn network, and half their difference, -7.0 to +11.3 uV, is what CHSL cannot cancel. The model takes both figures at each seed, and `model_offset` gives -10.2 to +11.3 uV after CHSL, against -5.45 to +1.0 uV when the model took one figure for both halves. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, run outside CI on commit c71c9f7, with the extracted first integrator after the supply tracks, the two-ramp clock generator and the first OTA before its input pair was enlarged) shows CHSL at its real length:
+The mismatch rows run 12 fixed seeds at tt. The OTA offsets spread from -1.54 to +1.87 mV with the 40 um input pair (-3.96 to +4.00 mV with the 10 um pair) and the comparator offsets from -6.86 to +9.39 mV. `int1_injection` reads three cycles with CHOP low and three with CHOP high: the straight switches leave -17.6 to +17.2 uV and the crossed ones -40.2 to +30.5 uV on the drawn network, and half their difference, -7.0 to +11.3 uV, is what CHSL cannot cancel. The model takes both figures at each seed, and `model_offset` gives -10.2 to +11.3 uV after CHSL, against -5.45 to +1.0 uV when the model took one figure for both halves. The full conversion of +0.25 V at two mismatch seeds (`make chop-residue`, row `chop_residue` in `long/chop_residue.toml`, run outside CI on commit 4775dce, whose netlists and benches are those of the CI run of commit a233169) shows CHSL at its real length:
 
 | Seed | Raw offset of one half | Raw offset in word counts | Word | Chopped word less the ideal loop's | Error |
 |---|---|---|---|---|---|
-| sample 1 | 1,715 uV | 748 | 109,012 | -2 counts | -0.0005 % of Vref |
-| sample 2 | -463 uV | -202 | 109,010 | -2 counts | -0.0013 % of Vref |
+| sample 1 | -2,963 uV | -1,292 | 109,012 | -2 counts | -0.0005 % of Vref |
+| sample 2 | 3,064 uV | 1,336 | 109,012 | -2 counts | -0.0005 % of Vref |
 
-The ideal loop gives 109,012 without offset, and the same run without mismatch gave 109,010 with a raw half offset of 50 uV. The raw offsets of 1.7 and -0.46 mV fall to 2 counts (5 uV), within the 32-count bound of the row. The earlier run, with the extracted first integrator before the supply tracks and the four-stage clock generator, gave 12 and 14 counts for raw offsets of 3.5 and 0.74 mV.
+The ideal loop gives 109,012 without offset, and the same run without mismatch gave 109,010 with a raw half offset of 50 uV. The raw offsets of -3.0 and +3.1 mV fall to 2 counts (5 uV), within the 32-count bound of the row, and both runs completed with the flat clock corners and the force change on the rising edge. On commit c71c9f7, with the first OTA's smaller input pair and the clock and sequencer of that time, the same seeds gave raw offsets of 1,715 and -463 uV and words of 109,012 and 109,010, 2 counts under the ideal loop at both. The earlier run, with the extracted first integrator before the supply tracks and the four-stage clock generator, gave 12 and 14 counts for raw offsets of 3.5 and 0.74 mV.
 
 Figures that the review needs and no row holds, from the same runs except where a row says otherwise:
 
