@@ -157,7 +157,9 @@ Operating point reached only through the transient fallback
    The benches set ``gshunt=1e-12`` beside ``rshunt=1e12``. The last solve of the gmin stepping then keeps 1 pS on every matrix diagonal, which the 1e-12 S step had already shown to converge, and the solution stays the leakage balance that ``rshunt`` already sets, with 1 pS more to ground at each node. With it the nine short deck copies and both loop benches converge directly at tt, slow and fast, and so do the schematic copies of ``wakeup`` and ``powerdown`` at slow with the two switches. ``powerdown`` then reads 0.025, 0.0052 and 0.136 uA, 0.056, 0.040 and 0.084 nA from the sensor pins and 0.240, 0.029 and 1.116 nA from the references at tt, slow and fast, against 0.025, 0.0054 and 0.136 uA, 0.060, 0.036 and 0.087 nA and 0.239, 0.022 and 1.113 nA without it (slow from the fallback's state), The rows of ``wakeup``, ``active``, ``int1_step``, ``ota1_loop``, ``ota2_loop``, ``clockgen_check``, ``comparator_check`` and ``bias_start`` at tt, slow and fast keep their figures within the last digit, with two exceptions in ``wakeup``. At slow the first common mode reaches its 20 mV band one cycle later (7.78 against 6.78 us), and at fast the run completes in 9.78 us, where it had stopped with "timestep too small, cause unrecorded" at 2.705 us without the option. ``rshunt=1e11`` converged ``wakeup`` at tt too but would put 18 pA at the INP pin alone. ``klu`` converged ``wakeup`` at tt, while ``powerdown``, which already uses it, fell back at slow, and ``nodedamping`` left all seven failing, since it damps only steps above 10 V.
 
 Converter runs that stop with single-ramp clock edges or long steps
-   A 45-cycle window of ``conv_selftest`` (``make window``) stops with "timestep too small, cause unrecorded" on the first corner of a falling clock edge after a run of largest steps: on the netlists of commit 96ec1e6 at tt (extracted first integrator), the single-ramp variant at 100 ns stops at 40.5015 us, 1.5 ns into a rising edge, and the segmented variant at 50 ns at 34.000 us, on a falling corner; earlier netlists stopped the single-ramp variants at 50 and 100 ns at 43.000 and 31.000 us, and an earlier recorded run stopped the segmented 100 ns variant at 38.000 us and the single-ramp 20 ns variant 1.3 to 2.2 ns into an edge. Single ramps also stopped ``conv_full`` at tt, ``conv_selftest`` at fast and ``wakeup`` at slow. At the 31.000 us stop every attempt from the first step after the corner down to the smallest step runs to the 101st iteration, the Newton iterates after the corner are not a number (ngspice names no node for a NaN, hence "cause unrecorded"), and the last accepted point is finite everywhere. Halting the run on the corner and then holding the clock, changing the 1 kohm pin resistor to 10 ohm, 100 ohm or 1.1 kohm, or the 2 fF at ``request1`` to 2.2 fF, lets it pass, while 11 fF in place of 10 fF on DRDY does not, so the NaN comes from the clock gate at the pin; a 50 ohm pin resistor from the start moves the stop to 36.000 us in another variant. A 2 ns d_cosim delay, a 1 ps sequencer precision, up to 200 fF on CLK, itl4 (which ngspice raises to 100 anyway), KLU, a 50 ohm pin resistor and a 10 fF wire estimate at CLK did not remove the stops (``doc/transient_window.rst``). The device in the gate that first produces the NaN is not found, so every bench keeps the ten-segment edges and a 20 ns largest step.
+   A 45-cycle window of ``conv_selftest`` (``make window``) stops with "timestep too small, cause unrecorded" on the first corner of a falling clock edge after a run of largest steps: on the netlists of commit 96ec1e6 at tt (extracted first integrator), the single-ramp variant at 100 ns stops at 40.5015 us, 1.5 ns into a rising edge, and the segmented variant at 50 ns at 34.000 us, on a falling corner; earlier netlists stopped the single-ramp variants at 50 and 100 ns at 43.000 and 31.000 us, and an earlier recorded run stopped the segmented 100 ns variant at 38.000 us and the single-ramp 20 ns variant 1.3 to 2.2 ns into an edge. Single ramps also stopped ``conv_full`` at tt, ``conv_selftest`` at fast and ``wakeup`` at slow. At the 31.000 us stop every attempt from the first step after the corner down to the smallest step runs to the 101st iteration, the Newton iterates after the corner are not a number (ngspice names no node for a NaN, hence "cause unrecorded"), and the last accepted point is finite everywhere. Halting the run on the corner and then holding the clock, changing the 1 kohm pin resistor to 10 ohm, 100 ohm or 1.1 kohm, or the 2 fF at ``request1`` to 2.2 fF, lets it pass, while 11 fF in place of 10 fF on DRDY does not, so the NaN comes from the clock gate at the pin; a 50 ohm pin resistor from the start moves the stop to 36.000 us in another variant. A 2 ns d_cosim delay, a 1 ps sequencer precision, up to 200 fF on CLK, itl4 (which ngspice raises to 100 anyway), KLU, a 50 ohm pin resistor and a 10 fF wire estimate at CLK did not remove the stops (``doc/transient_window.rst``). The device in the gate that first produces the NaN is not found, so every bench keeps the ten-segment edges and a 20 ns largest step. The cause was found later with a reporting build of PSP103 (``tools/runaways.py``, ``doc/transient_window.rst``). The fatal attempt was the first step after the corner that starts the clock source's period, a tenth of the largest step (5 ns at 50 ns), which crossed the whole falling edge, and the first device to run away was ``xclk.xs_p`` (``ramp_source`` at 15 V). At some period starts the wrap of the source's time left ngspice no next corner. The clock source (``benches/clock_edges.sp``) now repeats its period from the 58 ns corner and has a corner 1 ns before each edge, and ``make window`` on commit 0754e26 completes all six variants.
+
+   On commit 4c8354d, before that change, before the comparator's wire estimates and without ``gshunt``, ``wakeup`` at fast stopped at 2.705 us with "timestep too small" in one run. The same bench without ``gshunt`` on commit d8a3eb1 completed at fast with the kit's build and with the reporting build (9.78 us), so the stop was not traced to a device.
 
 Self-test conversion stopped at slow after the CMFB replicas
    With both CMFB loops refreshed from the OTA replicas, ``conv_selftest`` at slow stops with "timestep too small, cause unrecorded" 43 ns after a falling clock edge, at 14.0427 us in the clean-clone CI run of commit ce50619, while tt and fast convert as before (-0.134 % of Vref). Five changes to the replicas, each in a copy of the project through ``signoff sim`` at slow, moved the stop without removing it: the ota1 replica's level capacitor at 24 um in place of 25.8 um (7.0437 us), its booster gate load at 2.4 um in place of 2 um (13.0434 us), 10 kohm of rppd between each replica and its refresh switches (22.0433 us), the five-MOS replicas with their level capacitors (79.0433 us) and without them (52.0438 us). With the committed replicas, a largest step of 8, 10 and 12 ns in place of 20 ns stopped the run at the same place in other cycles, while 5 and 15 ns completed it. Every stop falls at the start of phase 1, where a failed Newton attempt leaves an iterate that the PSP devices cannot evaluate and every later attempt starts from it (``doc/transient_window.rst``). ngspice stepped 7.2 ns across the rise of p1e, in which the StrongARM makes its whole decision, and the latch's 2 fF nodes threw the iterate to 16 V and on to 300 V. The clock source of every converter bench (``benches/clock_edges.sp``) now has flat corners every 4 ns from 22 to 58 ns after each falling edge, which caps the step across the decision. ``clockgen_check`` puts p1e at half the supply 29 to 50 ns after the start of the falling edge over the three corners and the four crossings. With the flat corners and the comparator's wire estimates, ``conv_selftest`` gives 412 and -248 at tt, slow and fast, and ``conv_edge`` 784 and -784 at tt and slow and 784 and -786 at fast (``signoff sim ... conv_selftest conv_edge --corner tt,slow,fast`` on commit 0827249).
